@@ -1,0 +1,49 @@
+# leamatch: layouts, netlists and sign-off
+export PDK := ihp-sg13g2
+SHELL := /bin/bash
+
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+CELLS := cap_array_r5 cap_array_r4
+XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+GDS := $(CELLS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all venv layout netlist views unit signoff test clean
+
+all: signoff
+
+$(VENV)/installed: pyproject.toml
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e ".[test]"
+	touch $@
+
+venv: $(VENV)/installed
+
+layout: venv
+	$(PYTHON) -m leamatch.build $(CELLS)
+
+# xschem needs $HOME/.xschem, which an empty HOME lacks
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) "$(HOME)/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_netlist 1' \
+		-o $(@D) -N $(@F) $<
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
+
+netlist: $(NETLISTS)
+
+views: layout netlist
+
+unit: views
+	$(PYTHON) -m pytest -q
+
+signoff: views
+	signoff run signoff/leamatch.toml
+
+test: unit signoff
+
+clean:
+	rm -rf build

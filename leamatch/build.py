@@ -1,0 +1,29 @@
+"""Build the layouts of named cells: python -m leamatch.build CELL [CELL ...]"""
+
+import argparse
+import sys
+from pathlib import Path
+
+from leamatch.primitives import capacitor_array
+
+CELLS = {name: (capacitor_array.build, counts) for name, counts in capacitor_array.RESONATOR_ARRAYS.items()}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m leamatch.build")
+    parser.add_argument("cells", nargs="+", help=f"one or more of {', '.join(CELLS)}")
+    parser.add_argument("--build", type=Path, default=Path("build"))
+    args = parser.parse_args(argv)
+    unknown = [c for c in args.cells if c not in CELLS]
+    if unknown:
+        parser.error(f"unknown cell {', '.join(unknown)}; known cells are {', '.join(CELLS)}")
+    for cell in args.cells:
+        builder, counts = CELLS[cell]
+        placement, geometry, gds = builder(cell, counts, args.build)
+        print(f"{cell}: {placement.rows} x {placement.cols} units and a dummy ring, "
+              f"{geometry.width:.2f} x {geometry.height:.2f} um of plates, {gds}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,80 @@
+"""Numbers of the IHP SG13G2 kit that the generators use, in um, with the rule of the kit's DRC deck."""
+
+from dataclasses import dataclass
+
+
+class KitError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Kit:
+    name: str
+
+    # drawing grid (Grid rules, 3.1)
+    grid: float = 0.005
+
+    # MIM
+    mim_width_min: float = 1.14          # MIM.a
+    mim_space_min: float = 0.60          # MIM.b
+    mim_metal5_enclosure: float = 0.60   # MIM.c
+    mim_topvia1_enclosure: float = 0.36  # MIM.d
+    mim_topmetal1_space: float = 0.60    # MIM.e
+    mim_area_min: float = 1.30           # MIM.f, um2
+    mim_area_max: float = 5625.0         # MIM.g, um2
+
+    # Metal4 and Metal5
+    metal_width_min: float = 0.20        # Mn.a
+    metal_space_min: float = 0.21        # Mn.b
+    metal_space_wide: float = 0.60       # Mn.f, a line over 10 um wide with 10 um of run
+    metal_wide_width: float = 10.0       # Mn.f
+    metal_width_no_slit: float = 30.0    # Slt.c
+
+    # Via4
+    via4_size: float = 0.19              # Vn.a
+    via4_space: float = 0.22             # Vn.b
+    via4_enclosure: float = 0.005        # Vn.c
+    via4_end_enclosure: float = 0.05     # Vn.c1
+
+    # TopVia1
+    topvia1_size: float = 0.42           # TV1.a
+    topvia1_space: float = 0.42          # TV1.b
+    topvia1_metal5_enclosure: float = 0.10     # TV1.c
+    topvia1_topmetal1_enclosure: float = 0.42  # TV1.d
+
+    # TopMetal1
+    topmetal1_width_min: float = 1.64    # TM1.a
+    topmetal1_space_min: float = 1.64    # TM1.b
+
+    # TopVia2
+    topvia2_size: float = 0.90           # TV2.a
+    topvia2_space: float = 1.06          # TV2.b
+    topvia2_topmetal1_enclosure: float = 0.50  # TV2.c
+    topvia2_topmetal2_enclosure: float = 0.50  # TV2.d
+
+    # TopMetal2
+    topmetal2_width_min: float = 2.00    # TM2.a
+    topmetal2_space_min: float = 2.00    # TM2.b
+
+    # latch-up: NMOS to substrate tie
+    substrate_tie_distance_max: float = 20.0   # LU.b
+
+    # Magic's contact areas (cut plus metal enclosure) as the kit's Magic tech file draws them
+    magic_via4_area: float = 0.29        # 0.19 cut, 0.05 end enclosure
+    magic_via6_area: float = 1.90        # 0.90 cut, 0.50 enclosure
+
+    def snap(self, value: float) -> float:
+        return round(round(value / self.grid) * self.grid, 6)
+
+    def on_grid(self, value: float) -> bool:
+        return abs(value / self.grid - round(value / self.grid)) < 1e-6
+
+
+KITS = {"ihp-sg13g2": Kit(name="ihp-sg13g2")}
+
+
+def get_kit(name: str) -> Kit:
+    try:
+        return KITS[name]
+    except KeyError:
+        raise KitError(f"kit: unknown kit {name!r}, known kits are {sorted(KITS)}") from None

@@ -1,0 +1,74 @@
+"""Batch ngspice runs on the IHP SG13G2 kit, returning the figures a deck prints."""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+FIGURE = re.compile(r"^\s*([^\s=]+)\s*=\s*(\S+)")
+
+
+class NgspiceError(RuntimeError):
+    pass
+
+
+def run_deck(deck_text, run_dir, figures=(), timeout=None):
+    """Run deck_text in run_dir and return every `name = value` line it prints, as floats.
+
+    Each name in figures must be printed exactly once with a readable number.
+    """
+    run_dir = Path(run_dir)
+    if run_dir.exists() and any(run_dir.iterdir()):
+        raise NgspiceError(f"run folder {run_dir} is not empty")
+    run_dir.mkdir(parents=True, exist_ok=True)
+
+    # kit setup
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise NgspiceError("PDK_ROOT is not set")
+    shutil.copyfile(Path(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"),
+                    run_dir / ".spiceinit")
+    (run_dir / "deck.cir").write_text(deck_text)
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+
+    # -D sets num_threads before the deck is read, so the deck itself stays as written
+    try:
+        result = subprocess.run(["ngspice", "-b", "-D", "num_threads=1", "deck.cir"],
+                                cwd=run_dir, env=env, capture_output=True, text=True,
+                                timeout=timeout)
+    except FileNotFoundError as error:
+        raise NgspiceError(f"ngspice cannot be started: {error}") from error
+    except subprocess.TimeoutExpired as error:
+        raise NgspiceError(f"ngspice ran past {timeout} s in {run_dir}") from error
+    (run_dir / "deck.out").write_text(result.stdout)
+    (run_dir / "deck.err").write_text(result.stderr)
+
+    # figures and error lines
+    printed = {}
+    errors = []
+    for line in (result.stdout + "\n" + result.stderr).splitlines():
+        match = FIGURE.match(line)
+        if match:
+            printed.setdefault(match[1], []).append(match[2])
+        elif "error" in line.lower():
+            errors.append(line.strip())
+    if errors or result.returncode != 0:
+        detail = errors or result.stderr.strip().splitlines()[-5:]
+        raise NgspiceError(f"ngspice failed in {run_dir} (exit {result.returncode}): "
+                           + " | ".join(detail))
+
+    values = {}
+    for name, texts in printed.items():
+        try:
+            values[name] = float(texts[-1])
+        except ValueError:
+            pass
+    for name in figures:
+        if name not in printed:
+            raise NgspiceError(f"{name} was not printed in {run_dir}")
+        if len(printed[name]) > 1:
+            raise NgspiceError(f"{name} was printed {len(printed[name])} times in {run_dir}")
+        if name not in values:
+            raise NgspiceError(f"{name} = {printed[name][0]} is not a number in {run_dir}")
+    return values

@@ -1,0 +1,162 @@
+import dataclasses
+
+import pytest
+
+from leamatch.checks.capacitor_array import (ArrayCheckError, Unit, check_gds, check_units,
+                                             read_units, units_from_geometry)
+from leamatch.kit import KitError
+from leamatch.primitives import capacitor_array as ca
+
+ARRAYS = ca.RESONATOR_ARRAYS
+
+
+@pytest.fixture(scope="module")
+def drawn():
+    result = {}
+    for cell, counts in ARRAYS.items():
+        placement = ca.place(counts)
+        result[cell] = (placement, ca.draw(placement))
+    return result
+
+
+# generator's placement
+
+@pytest.mark.parametrize("cell", ARRAYS)
+def test_placement_common_centroid(cell, drawn):
+    placement, geometry = drawn[cell]
+    for name, count in ARRAYS[cell].items():
+        assert len(placement.cells(name)) == count
+        assert placement.centroid(name) == placement.centre()
+    assert check_units(units_from_geometry(geometry), ARRAYS[cell]) == []
+
+
+def test_placement_shapes(drawn):
+    assert (drawn["cap_array_r5"][0].rows, drawn["cap_array_r5"][0].cols) == (6, 8)
+    assert (drawn["cap_array_r4"][0].rows, drawn["cap_array_r4"][0].cols) == (5, 8)
+    assert len(drawn["cap_array_r5"][1].units) == 80
+    assert len(drawn["cap_array_r4"][1].units) == 70
+
+
+@pytest.mark.parametrize("cell", ARRAYS)
+def test_columns_within_tracks(cell, drawn):
+    placement, _ = drawn[cell]
+    for column in range(placement.cols):
+        assert len(placement.column_nets(column)) <= placement.tracks
+
+
+def test_moved_unit_fails(drawn):
+    _, geometry = drawn["cap_array_r5"]
+    units = units_from_geometry(geometry)
+    index = next(i for i, u in enumerate(units) if u.top == "cs_ap_top")
+    free = next(u for u in units if u.top == "ch_bn_top")
+    moved = list(units)
+    moved[index] = dataclasses.replace(units[index], x=free.x, y=free.y)
+    moved[units.index(free)] = dataclasses.replace(free, x=units[index].x, y=units[index].y)
+    errors = check_units(moved, ARRAYS["cap_array_r5"])
+    assert any("cs_ap: centroid" in e for e in errors)
+    assert any("ch_bn: centroid" in e for e in errors)
+
+
+def test_missing_unit_and_open_ring_fail(drawn):
+    _, geometry = drawn["cap_array_r4"]
+    units = units_from_geometry(geometry)
+    without = [u for u in units if u is not next(v for v in units if v.top == "ch_ap_top")]
+    assert any("ch_ap: 7 units" in e for e in check_units(without, ARRAYS["cap_array_r4"]))
+    corner = min(units, key=lambda u: (u.x, u.y))
+    opened = [dataclasses.replace(u, top="ch_ap_top", bottom="ch_ap_bot") if u is corner else u
+              for u in units]
+    errors = check_units(opened, ARRAYS["cap_array_r4"])
+    assert any("outer ring" in e for e in errors)
+
+
+# built GDS
+
+@pytest.mark.parametrize("cell", ARRAYS)
+def test_built_gds(cell):
+    units = read_units(f"build/gds/{cell}.gds", cell)
+    assert check_units(units, ARRAYS[cell]) == []
+    assert sum(1 for u in units if u.top == "vss") == {"cap_array_r5": 32, "cap_array_r4": 30}[cell]
+
+
+def test_built_gds_moved_unit_fails():
+    units = read_units("build/gds/cap_array_r5.gds", "cap_array_r5")
+    first = next(i for i, u in enumerate(units) if u.top == "ch_ap_top")
+    units[first] = dataclasses.replace(units[first], x=units[first].x + 16.0)
+    assert any("ch_ap: centroid" in e for e in check_units(units, ARRAYS["cap_array_r5"]))
+
+
+def test_gds_missing_or_garbled(tmp_path):
+    with pytest.raises(ArrayCheckError, match="no such GDS"):
+        read_units(tmp_path / "absent.gds", "cap_array_r5")
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"\x00\x06\x00\x02\x00\x05not a stream file")
+    with pytest.raises(ArrayCheckError):
+        read_units(garbled, "cap_array_r5")
+    with pytest.raises(ArrayCheckError, match="no cell"):
+        check_gds("build/gds/cap_array_r4.gds", "cap_array_r5", ARRAYS["cap_array_r5"])
+
+
+# bad requests: each raises, names the parameter and writes nothing
+
+@pytest.mark.parametrize("counts, words", [
+    ({"a": 0, "b": 2}, "counts[a]"),
+    ({"a": -2, "b": 2}, "counts[a]"),
+    ({"a": 2.0, "b": 2}, "counts[a]"),
+    ({"a": True, "b": 2}, "counts[a]"),
+    ({}, "counts"),
+    ({"A": 2}, "counts"),
+    ({"dummy": 2}, "counts"),
+    ({"a": 3, "b": 3}, "centroid"),
+    ({"a": 1, "b": 2, "c": 2, "d": 3}, "centroid"),
+    ({"a": 1, "b": 1, "c": 1}, "centre unit"),
+])
+def test_bad_counts(counts, words, tmp_path):
+    with pytest.raises(ca.ArrayError, match=words.replace("[", r"\[").replace("]", r"\]")):
+        ca.build("bad", counts, tmp_path)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_odd_total_with_one_odd_count_places():
+    placement = ca.place({"a": 1, "b": 2, "c": 2, "d": 4})
+    assert placement.rows * placement.cols == 9
+    for name in "abcd":
+        assert placement.centroid(name) == placement.centre()
+
+
+@pytest.mark.parametrize("unit_w, unit_l, words", [
+    (1.135, 2.0, "MIM.a"),
+    (2.0, 1.135, "MIM.a"),
+    (1.14, 1.14, "MIM.f"),
+    (75.0, 75.005, "MIM.g"),
+    (12.861, 12.86, "grid"),
+    (float("nan"), 12.86, "unit_w"),
+    ("12.86", 12.86, "unit_w"),
+])
+def test_bad_unit(unit_w, unit_l, words, tmp_path):
+    with pytest.raises(ca.ArrayError, match=words):
+        ca.build("bad", {"a": 2}, tmp_path, unit_w=unit_w, unit_l=unit_l)
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("unit_w, unit_l", [(1.14, 2.0), (2.0, 1.14), (1.145, 1.145), (75.0, 75.0)])
+def test_unit_just_inside_limits(unit_w, unit_l):
+    placement = ca.place({"a": 2}, unit_w, unit_l)
+    assert placement.cells("a")
+
+
+def test_unknown_kit(tmp_path):
+    with pytest.raises(KitError, match="nokit"):
+        ca.build("bad", ARRAYS["cap_array_r4"], tmp_path, kit="nokit")
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_too_many_capacitors_for_the_tracks(tmp_path):
+    counts = {f"c{i}": 2 for i in range(12)}
+    with pytest.raises(ca.ArrayError, match="tracks"):
+        ca.build("bad", counts, tmp_path, unit_w=5.0, unit_l=5.0)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_tracks_per_column():
+    assert ca.tracks_per_column(12.86, ca.get_kit("ihp-sg13g2")) == 4
+    assert ca.tracks_per_column(1.14, ca.get_kit("ihp-sg13g2")) == 1

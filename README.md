@@ -1,0 +1,48 @@
+# leamatch
+
+leamatch is a Python library of layout primitives for the 3.3 V devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos and cap_cmim). We prove it on a real block, the double-delay, single-OTA, double-sampled switched-capacitor resonator of a 10.7 MHz bandpass delta-sigma modulator, together with its fully differential OTA and CMFB. The modulator shares its chip with a digital decimator, so supply rejection is the figure that matters most.
+
+A primitive is a Python function that writes a Magic Tcl script, and Magic in batch turns the script into GDS. The schematics and testbenches are drawn in xschem and simulated with ngspice on the kit's models. The first cells built are the two capacitor arrays of the resonator, `cap_array_r5` and `cap_array_r4`. The design is described in `doc/resonator.rst`.
+
+## Getting started
+
+The project needs these tools on the machine:
+
+- Magic and netgen
+- xschem and ngspice
+- KLayout
+- the IHP SG13G2 PDK under `PDK_ROOT`
+- `signoff`
+
+On a fresh machine two commands are enough.
+
+| command | what it does |
+|---|---|
+| `make` | installs the Python dependencies into `.venv`, builds every view and runs `signoff run signoff/leamatch.toml` |
+| `make test` | everything CI does, which is the same build, the unit tests with pytest and the sign-off run |
+
+ngspice and xschem read the kit from `PDK`, and the Makefile sets `PDK=ihp-sg13g2` for them.
+
+## Sign-off
+
+The design is signed off only when the last line of the signoff run reads `SIGNOFF PASS`. Anything not met yet is listed in `signoff/pending`, and CI prints that list.
+
+DRC is the kit's KLayout deck, run by signoff. LVS is signoff's own check, in which Magic extracts the layout and netgen compares it with the schematic using the kit's set-up. The project does not run the kit's KLayout LVS deck.
+
+## Repository layout
+
+| path | contents |
+|---|---|
+| `leamatch/kit.py` | the kit's numbers that the generators use, each with the name of its DRC rule |
+| `leamatch/magic.py` | runs Magic in batch on a rendered script |
+| `leamatch/primitives/` | one module for each primitive |
+| `leamatch/templates/` | jinja2 templates of the Magic scripts |
+| `leamatch/ngspice.py` | batch ngspice runs with the kit's set-up |
+| `leamatch/capacitance.py` | hand value of a cap_cmim capacitor |
+| `leamatch/build.py` | builds the layouts of named cells |
+| `xschem/` | schematics |
+| `signoff/leamatch.toml` | the sign-off configuration |
+| `signoff/leamatch.limits.toml` | the specification, copied unchanged from the locked file |
+| `signoff/pending` | items that are not met yet |
+| `tests/` | unit tests, with `cases/`, `fixtures/` and `faults/` |
+| `doc/` | design documents |
