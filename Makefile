@@ -10,6 +10,7 @@ XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
+.DELETE_ON_ERROR:
 .PHONY: all venv layout netlist views unit signoff test clean
 
 all: signoff
@@ -26,12 +27,15 @@ venv: $(VENV)/installed
 layout: venv
 	$(PYTHON) -m leamatch.build $(CELLS)
 
-# xschem needs $HOME/.xschem, which an empty HOME lacks
+# xschem needs $HOME/.xschem, and each run gets its own so that runs never share one.
+# xschem exits 0 on a missing symbol or an open pin, so the netlist is searched for both.
 build/netlist/%.spice: xschem/%.sch
-	@mkdir -p $(@D) "$(HOME)/.xschem"
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_netlist 1' \
-		-o $(@D) -N $(@F) $<
-	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
+	rm -rf build/xschem-home/$*
+	mkdir -p build/xschem-home/$*/.xschem $(@D)
+	HOME=$(CURDIR)/build/xschem-home/$* xschem --rcfile $(XSCHEMRC) -n -s -q -x \
+		--tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) -N $(@F) $<
+	awk '/IS MISSING|(^|[^[:alnum:]_])net[0-9]+/ { print FILENAME ": " $$0; bad = 1 } END { exit bad }' $@
+	grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
 
 netlist: $(NETLISTS)
 

@@ -22,7 +22,7 @@ None of the findings is tied directly to the arrays. Finding 8 reads the extract
    * - 2
      - The resonator was written as -F z^-2/(1+z^-2), but the switching gives F z^-1/(1+z^-2). With that form and no DAC delay the loop has roots at 1.097 and 0.911 and is unstable.
      - high
-     - The resonator is F z^-1/(1+z^-2), as in equation (3) of the reference paper. The DAC charge of resonator 1 enters with its input sample and that of resonator 2 one sample later, which puts the poles at 0.93.
+     - The resonator is F z^-1/(1+z^-2), as in equation (3) of the paper *Model with Behavior Simulation*, the reference for the modulator. The DAC charge of resonator 1 enters with its input sample and that of resonator 2 one sample later, which puts the poles at 0.93.
      - Model tests of the pole radius and the NTF zeros, and the impulse response of the schematic resonator against the model in sample index and sign (planned).
    * - 3
      - The PSRR bench measured the start-up state and the ripple phase instead of supply coupling. Ch and the SC CMFB are open at DC, and a 2 mV offset puts the outputs on the rails. The lossless resonator keeps that state for the whole record, and a ripple phase near 88 degrees hides one path's coupling by 29 dB.
@@ -101,14 +101,14 @@ A second review of the plan found four cases that it did not handle. Each now ha
      - A run of the extracted resonator at each corner that checks the order of these three edges and measures the charge left on Ch against the output level (planned). Key ``todo:case:ch_early_release``.
    * - 4, settle reference. A slow tail of 0.4 % with a 40 ns time constant is 0.31 % at 10 ns and 0.23 % at the end of the phase. A band centred on the end-of-phase value sees only 0.08 %, and the row passes.
      - High, because the settling row would pass with about three times its limit left at 10 ns.
-     - At each corner the step is repeated with the active phase held for 200 ns, and the final value of that run is the centre of the 0.1 % band.
+     - At each corner the step is run once with every phase of the active path held for 200 ns, early phases included. The waveform up to 10 ns and the centre of the 0.1 % band both come from that run (see finding 6 of the change's review).
      - not built yet
      - A post-script test on an exponential step with a 0.4 % tail of 40 ns, which must fail, and the settle row at three corners (planned). Key ``todo:case:settle_reference``.
 
 Review of the change
 --------------------
 
-The change above had one review of its own.
+The rules above change the plan for the resonator, so the change had one review of its own, given only the specification, the reference paper and the change. It worked by hand calculation and small numpy runs of the loop. Its seven findings below are now rules in the description of the resonator, and each has its pending key. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -119,8 +119,38 @@ The change above had one review of its own.
      - Severity
      - Fix or reason for none
      - Covered by
-   * -
-     -
-     -
-     -
-     -
+   * - 1
+     - Every bench ties dacp and dacn to vcm, so the sign, sample index and weight of the DAC charge are never measured on the circuit. With the DAC sign reversed the loop's largest pole moves to 1.19 and the states diverge, and with resonator 2 fed v[n] instead of v[n-1] the poles sit on the unit circle and the SQNR falls to 6.6 dB (70.4 dB when right). Every bench would still pass.
+     - medium
+     - The port convention is written down. dacp - dacn carries -Vref v[n] into resonator 1 and -Vref v[n-1] into resonator 2, the one-sample delay being a register outside the block.
+     - A run of the extracted resonator with the input at vcm and a known pattern on dacp and dacn for each path, fitted to x[n] = -x[n-2] - F d[n-1] within 0.1 % in sign, index and weight, and a model test in which the reversed sign fails (planned). Key ``todo:case:dac_convention``.
+   * - 2
+     - Resonator 1 needs v[n], decided at the end of the previous phase, so the comparator and DAC driver have only the non-overlap and the early lead. Any further delay lands inside the dump, and the settle bench models neither that delay nor the DAC's source impedance. A bench reading 9.5 ns becomes 10.2 ns when a DAC step of 20 % of the output step arrives 2 ns late.
+     - medium
+     - The settle bench gets a case in which dacp and dacn switch at the worst-case DAC delay of each corner, against a full-scale sample and through a model of the DAC's source impedance.
+     - That settle case at three corners (planned). Key ``todo:case:dac_settle_delay``.
+   * - 3
+     - With input and DAC sharing Cs, ripple on the DAC levels reaches the input one to one and multiplies the bitstream. A numpy run gave about 20 dB of rejection for levels that follow vdd, against the 40 dB row, while the psrr bench ties both ports to vcm and passes.
+     - low
+     - The source of the DAC levels is stated, and dacp - dacn must reject vdd by the psrr row plus margin, or the DAC driver is drawn into the psrr bench.
+     - The psrr bench with the DAC driver in place (planned). Key ``todo:case:dac_supply``.
+   * - 4
+     - The f0 tone that matters is small. In the ideal loop a tone of about 1.5e-4 of the reference at f0 already brings the peak SNDR to 70 dB, about 90 aC a sample on Cs1. Taking it as the mean of two runs with opposite inputs needs them to cancel to 2.5e-4, beyond what ngspice's default tolerance gives.
+     - medium
+     - The charge tone is measured with no input at all, by a fit in time, with the solver tolerances set and the figure required to stay when they are tightened ten times.
+     - A known fs/4 tone of 100 uV injected into the extracted run and recovered within 10 %, and one seed repeated at ten times tighter tolerance (planned). Key ``todo:case:f0_tone_floor``.
+   * - 5
+     - An early phase made as pax AND pae falls on the same pae edge on which the next stage samples, so the order of the two rests on one gate delay against the skew of two blocks' buffers. A 50 ps wrong order leaves about 0.1 mV on the sampled value.
+     - low
+     - The summing-side Ch switches open on a copy of pae delayed by about 0.1 ns, still at least 0.2 ns before pa falls, and the required order is stated with its margin.
+     - A run of the extracted resonator at each corner and seed that checks the order and margin of the two turn-off edges (planned). Key ``todo:case:early_release_margin``.
+   * - 6
+     - If the long-held settle run holds pa and pax but not the early phases, the summing side of Ch opens after 22.2 ns and the OTA runs open-loop for the rest of the 200 ns. The band centre then drifts by hundreds of millivolts against a band of 2.4 mV, and the row fails falsely.
+     - medium
+     - The settle step is run once with every phase of the active path held, early phases included. The waveform up to 10 ns and the band centre both come from that one run, which is identical to a normal run before the phase would end.
+     - A check in the settle post script that the output's slope over the last 50 ns is below a tenth of the band (planned). Key ``todo:case:settle_hold_all``.
+   * - 7
+     - A band centre taken from a second transient carries that run's error. With a relative tolerance of 1e-3 on nodes near 2 V it can be off by about 1 mV, which moves the reading by about 0.5 ns, so a circuit settling in 10.4 ns reads 9.9 ns.
+     - low
+     - The same one-run rule as finding 6 removes the second run, and the bench sets its tolerance for the band it measures.
+     - As for finding 6 (planned). Key ``todo:case:settle_hold_all``.

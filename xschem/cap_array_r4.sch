@@ -1,49 +1,48 @@
-v {xschem version=3.4.7 file_version=1.2
-}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
 T {cap_array_r4  Cs and Ch of one resonator (Ch = 4 Cs), top plates on the summing nodes} -40 -200 0 0 0.4 0.4 {}
-N 0 -30 0 -80 {lab=cs_ap_top}
+N 0 -80 0 -30 {lab=cs_ap_top}
 N 0 -80 20 -80 {lab=cs_ap_top}
 N 0 30 0 80 {lab=cs_ap_bot}
 N 0 80 20 80 {lab=cs_ap_bot}
-N 200 -30 200 -80 {lab=cs_an_top}
+N 200 -80 200 -30 {lab=cs_an_top}
 N 200 -80 220 -80 {lab=cs_an_top}
 N 200 30 200 80 {lab=cs_an_bot}
 N 200 80 220 80 {lab=cs_an_bot}
-N 400 -30 400 -80 {lab=cs_bp_top}
+N 400 -80 400 -30 {lab=cs_bp_top}
 N 400 -80 420 -80 {lab=cs_bp_top}
 N 400 30 400 80 {lab=cs_bp_bot}
 N 400 80 420 80 {lab=cs_bp_bot}
-N 600 -30 600 -80 {lab=cs_bn_top}
+N 600 -80 600 -30 {lab=cs_bn_top}
 N 600 -80 620 -80 {lab=cs_bn_top}
 N 600 30 600 80 {lab=cs_bn_bot}
 N 600 80 620 80 {lab=cs_bn_bot}
-N 800 -30 800 -80 {lab=ch_ap_top}
+N 800 -80 800 -30 {lab=ch_ap_top}
 N 800 -80 820 -80 {lab=ch_ap_top}
 N 800 30 800 80 {lab=ch_ap_bot}
 N 800 80 820 80 {lab=ch_ap_bot}
-N 1000 -30 1000 -80 {lab=ch_an_top}
+N 1000 -80 1000 -30 {lab=ch_an_top}
 N 1000 -80 1020 -80 {lab=ch_an_top}
 N 1000 30 1000 80 {lab=ch_an_bot}
 N 1000 80 1020 80 {lab=ch_an_bot}
-N 1200 -30 1200 -80 {lab=ch_bp_top}
+N 1200 -80 1200 -30 {lab=ch_bp_top}
 N 1200 -80 1220 -80 {lab=ch_bp_top}
 N 1200 30 1200 80 {lab=ch_bp_bot}
 N 1200 80 1220 80 {lab=ch_bp_bot}
-N 1400 -30 1400 -80 {lab=ch_bn_top}
+N 1400 -80 1400 -30 {lab=ch_bn_top}
 N 1400 -80 1420 -80 {lab=ch_bn_top}
 N 1400 30 1400 80 {lab=ch_bn_bot}
 N 1400 80 1420 80 {lab=ch_bn_bot}
-N 1600 -30 1600 -60 {lab=vss}
+N 1600 -60 1600 -30 {lab=vss}
 N 1600 -60 1660 -60 {lab=vss}
 N 1660 -60 1660 0 {lab=vss}
 N 1660 0 1660 60 {lab=vss}
-N 1660 60 1600 60 {lab=vss}
-N 1600 60 1600 30 {lab=vss}
+N 1600 60 1660 60 {lab=vss}
+N 1600 30 1600 60 {lab=vss}
 N 1660 0 1700 0 {lab=vss}
 C {iopin.sym} 20 -80 0 0 {name=p1 lab=cs_ap_top}
 C {iopin.sym} 20 80 0 0 {name=p2 lab=cs_ap_bot}
