@@ -11,7 +11,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .DELETE_ON_ERROR:
-.PHONY: all venv layout netlist views unit signoff test clean
+.PHONY: all venv layout netlist views extracted unit signoff test clean
 
 all: signoff
 
@@ -41,7 +41,11 @@ netlist: $(NETLISTS)
 
 views: layout netlist
 
-unit: views
+# signoff's own extraction, the netlist that characterisation reads
+extracted: views
+	signoff extract signoff/leamatch.toml $(CELLS)
+
+unit: extracted
 	$(PYTHON) -m pytest -q
 
 signoff: views

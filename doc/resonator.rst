@@ -1,7 +1,7 @@
 The resonator
 =============
 
-The resonator is not built yet, and this page describes it as planned. Its two capacitor arrays are built, and they are described at the end.
+The resonator is not built yet, and this page describes it as planned. Its two capacitor arrays are built.
 
 Operation
 ---------
@@ -84,32 +84,7 @@ The block also gates each X and IX phase with pae or pbe to make an early versio
 Capacitor arrays
 ----------------
 
-One cap_cmim array holds the eight capacitors of one resonator, Cs and Ch of both paths and both halves. The unit is 0.25 pF (12.86 um square), so Cs is 2 units and Ch is 10 units in ``cap_array_r5`` and 8 units in ``cap_array_r4``. That makes 48 units with a ring of 32 dummies and 40 units with a ring of 30 dummies. The units are placed in pairs about the centre, which puts the centroid of every capacitor at the centre of the array. Both plates of every dummy are tied to vss.
-
-The top plate goes to the summing node, which is the sensitive side, and the bottom plate goes to the driven side. A port name is the capacitor, its path and its half followed by the plate (``ch_bn_top`` is the top plate of Ch in path B, negative half).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 26 16 38
-
-   * - Port
-     - Plate
-     - Layer
-     - Capacitors
-   * - ``<cap>_top``
-     - top, summing side
-     - TopMetal1
-     - cs_ap, cs_an, cs_bp, cs_bn, ch_ap, ch_an, ch_bp, ch_bn
-   * - ``<cap>_bot``
-     - bottom, driven side
-     - Metal5
-     - the same eight
-   * - ``vss``
-     - both plates of the dummy ring
-     - TopMetal1
-     - dummies
-
-The kit's mismatch model puts the sigma of the Cs/Ch ratio error between paths A and B near 0.085 %. The 0.1 % stretch row for that error will therefore be missed by part of the mismatch samples.
+The two capacitor arrays are built, and *Capacitor arrays* describes them. Cs and Ch of both paths and both halves of one resonator share one common-centroid array of 0.25 pF units, ``cap_array_r5`` for resonator 1 and ``cap_array_r4`` for resonator 2. The top plates go to the summing side and the bottom plates to the driven side. The kit's mismatch model puts the sigma of the Cs/Ch ratio error between paths A and B near 0.085 %, so the 0.1 % stretch row for that error will be missed by part of the mismatch samples.
 
 Verification
 ------------

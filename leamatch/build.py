@@ -13,15 +13,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m leamatch.build")
     parser.add_argument("cells", nargs="+", help=f"one or more of {', '.join(CELLS)}")
     parser.add_argument("--build", type=Path, default=Path("build"))
+    parser.add_argument("--map", action="store_true", help="print each placement, top row first")
     args = parser.parse_args(argv)
     unknown = [c for c in args.cells if c not in CELLS]
     if unknown:
         parser.error(f"unknown cell {', '.join(unknown)}; known cells are {', '.join(CELLS)}")
     for cell in args.cells:
         builder, counts = CELLS[cell]
-        placement, geometry, gds = builder(cell, counts, args.build)
+        placement, geometry, gds = builder(cell, counts, args.build, matched=capacitor_array.PATH_MATCHED)
         print(f"{cell}: {placement.rows} x {placement.cols} units and a dummy ring, "
               f"{geometry.width:.2f} x {geometry.height:.2f} um of plates, {gds}")
+        if args.map:
+            print(placement.text())
     return 0
 
 

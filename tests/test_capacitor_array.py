@@ -14,7 +14,7 @@ ARRAYS = ca.RESONATOR_ARRAYS
 def drawn():
     result = {}
     for cell, counts in ARRAYS.items():
-        placement = ca.place(counts)
+        placement = ca.place(counts, matched=ca.PATH_MATCHED)
         result[cell] = (placement, ca.draw(placement))
     return result
 
@@ -32,9 +32,9 @@ def test_placement_common_centroid(cell, drawn):
 
 def test_placement_shapes(drawn):
     assert (drawn["cap_array_r5"][0].rows, drawn["cap_array_r5"][0].cols) == (6, 8)
-    assert (drawn["cap_array_r4"][0].rows, drawn["cap_array_r4"][0].cols) == (5, 8)
+    assert (drawn["cap_array_r4"][0].rows, drawn["cap_array_r4"][0].cols) == (4, 10)
     assert len(drawn["cap_array_r5"][1].units) == 80
-    assert len(drawn["cap_array_r4"][1].units) == 70
+    assert len(drawn["cap_array_r4"][1].units) == 72
 
 
 @pytest.mark.parametrize("cell", ARRAYS)
@@ -75,7 +75,7 @@ def test_missing_unit_and_open_ring_fail(drawn):
 def test_built_gds(cell):
     units = read_units(f"build/gds/{cell}.gds", cell)
     assert check_units(units, ARRAYS[cell]) == []
-    assert sum(1 for u in units if u.top == "vss") == {"cap_array_r5": 32, "cap_array_r4": 30}[cell]
+    assert sum(1 for u in units if u.top == "vss") == {"cap_array_r5": 32, "cap_array_r4": 32}[cell]
 
 
 def test_built_gds_moved_unit_fails():
@@ -160,3 +160,67 @@ def test_too_many_capacitors_for_the_tracks(tmp_path):
 def test_tracks_per_column():
     assert ca.tracks_per_column(12.86, ca.get_kit("ihp-sg13g2")) == 4
     assert ca.tracks_per_column(1.14, ca.get_kit("ihp-sg13g2")) == 1
+
+
+def test_wiring_choices_hold_kit_rules(drawn):
+    kit = ca.get_kit("ihp-sg13g2")
+    assert ca.VIA4_PITCH - kit.via4_size >= kit.via4_space - 1e-9
+    assert ca.VIA4_INSET - kit.via4_size / 2 >= kit.via4_end_enclosure - 1e-9
+    assert ca.VIA4_INSET + ca.VIA4_PITCH + kit.via4_size / 2 <= ca.plate(ca.UNIT_UM, kit) / 2 + 1e-9
+    assert ca.TRACK_WIDTH_M4 >= max(kit.magic_via4_area, kit.metal_width_min) - 1e-9
+    assert ca.TRACK_PITCH_M4 - ca.TRACK_WIDTH_M4 >= kit.metal_space_min - 1e-9
+    assert ca.TRUNK_SPACE_M5 >= kit.metal_space_wide - 1e-9
+    assert ca.TRUNK_WIDTH_M5 >= kit.magic_via4_area - 1e-9
+    assert ca.TRUNK_WIDTH_TM1 >= max(kit.magic_via6_area, kit.topmetal1_width_min) - 1e-9
+    assert 2 * ca.VIA6_OFFSET - kit.topvia2_size >= kit.topvia2_space - 1e-9
+    assert ca.BRIDGE_WIDTH >= kit.topmetal1_width_min - 1e-9
+    assert ca.BRIDGE_WIDTH >= kit.topvia1_size + 2 * kit.topvia1_topmetal1_enclosure - 1e-9
+    _, geometry = drawn["cap_array_r5"]
+    xs = sorted({u["x"] for u in geometry.units})
+    ys = sorted({u["y"] for u in geometry.units})
+    plate = ca.plate(ca.UNIT_UM, kit)
+    assert xs[1] - xs[0] - plate >= kit.topmetal1_space_min - 1e-9
+    assert ys[1] - ys[0] - plate >= kit.topmetal1_space_min - 1e-9
+    tracks = sorted({s.x0 for s in geometry.shapes if s.layer == "m7"})
+    widths = {round(s.x1 - s.x0, 4) for s in geometry.shapes if s.layer == "m7"}
+    assert widths == {kit.topmetal2_width_min}
+    gaps = [b - a - kit.topmetal2_width_min for a, b in zip(tracks, tracks[1:])]
+    assert min(gaps) >= kit.topmetal2_space_min - 1e-9
+
+
+def second_moments(placement, name):
+    centre_row, centre_col = placement.centre()
+    cells = placement.cells(name)
+    return tuple(sum(f(r - centre_row, c - centre_col) for r, c in cells) / len(cells)
+                 for f in (lambda y, x: x * x, lambda y, x: y * y, lambda y, x: x * y))
+
+
+@pytest.mark.parametrize("cell", ARRAYS)
+def test_matched_paths_see_equal_gradients(cell, drawn):
+    placement, _ = drawn[cell]
+    for a, b in ca.PATH_MATCHED:
+        xa, ya, xya = second_moments(placement, a)
+        xb, yb, xyb = second_moments(placement, b)
+        assert (xa, ya) == (xb, yb)
+        assert xya == -xyb
+    # the sampling capacitors sit in the quads nearest the centre
+    for name in ("cs_ap", "cs_bp"):
+        assert abs(second_moments(placement, name)[2]) <= 0.75
+
+
+@pytest.mark.parametrize("matched, words", [
+    ([("cs_ap", "nokit_cap")], "matched"),
+    ([("cs_ap", "ch_ap")], "same even unit count"),
+    ([("cs_ap", "cs_bp"), ("cs_bp", "cs_an")], "one group only"),
+    ([("cs_ap", "cs_bp", "cs_an")], "two capacitors"),
+])
+def test_bad_matched(matched, words, tmp_path):
+    with pytest.raises(ca.ArrayError, match=words):
+        ca.build("bad", ARRAYS["cap_array_r4"], tmp_path, matched=matched)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_matched_needs_quads(tmp_path):
+    with pytest.raises(ca.ArrayError, match="quads"):
+        ca.build("bad", {"a": 2, "b": 2, "c": 1}, tmp_path, matched=[("a", "b")])
+    assert list(tmp_path.iterdir()) == []

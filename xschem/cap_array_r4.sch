@@ -113,5 +113,5 @@ C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=dummy
 model=cap_cmim
 w=12.86u
 l=12.86u
-m=30
+m=32
 spiceprefix=X}

@@ -3,20 +3,24 @@
 import math
 import re
 from dataclasses import dataclass, field
-from itertools import combinations
 from pathlib import Path
 
 from leamatch import magic
-from leamatch.kit import Kit, get_kit
+from leamatch.kit import get_kit
 
 DUMMY = "dummy"
 DUMMY_NET = "vss"
 UNIT_UM = 12.86
-SEARCH_NODES = 200_000
-CANDIDATES_MAX = 100_000
+REFINE_SEED = 1
+REFINE_STEPS = 20_000
+OVERFLOW_COST = 1000.0
+XY_WEIGHT = 100.0
 
 # plate spacing and wiring, in um
 TRACK_PITCH_M4 = 1.2
+TRACK_FIRST_M4 = 0.9
+TRACK_END_INSET_M4 = 0.05
+TRUNK_END_M5 = 0.2
 TRACK_WIDTH_M4 = 0.6
 TRUNK_WIDTH_M5 = 1.0
 TRUNK_SPACE_M5 = 0.6
@@ -32,6 +36,10 @@ RESONATOR_ARRAYS = {
     "cap_array_r4": {"cs_ap": 2, "cs_an": 2, "cs_bp": 2, "cs_bn": 2,
                      "ch_ap": 8, "ch_an": 8, "ch_bp": 8, "ch_bn": 8},
 }
+
+
+# Path A against path B, in each half: the ratio F of one path against the other's
+PATH_MATCHED = [("cs_ap", "cs_bp"), ("cs_an", "cs_bn"), ("ch_ap", "ch_bp"), ("ch_an", "ch_bn")]
 
 
 class ArrayError(ValueError):
@@ -134,11 +142,6 @@ def check_request(counts, unit_w, unit_l, kit):
                          f"{kit.mim_area_max} um2 (MIM.g)")
 
 
-def grid_shape(total):
-    rows = max(r for r in range(1, int(math.isqrt(total)) + 1) if total % r == 0)
-    return rows, total // rows
-
-
 def plate(unit, kit):
     return kit.snap(unit + 2 * kit.mim_metal5_enclosure)
 
@@ -158,92 +161,160 @@ def tracks_per_column(unit_w, kit):
 
 # placement
 
-def bins_of(rows, cols):
-    """Point-symmetric pair slots grouped by column pair: (column, [(row, col, partner row, partner col)])."""
-    bins = []
+def grid_shape(total, even=False):
+    shapes = [(r, total // r) for r in range(1, math.isqrt(total) + 1) if total % r == 0]
+    if even:
+        both = [(r, c) for r, c in shapes if r % 2 == 0 and c % 2 == 0]
+        if both:
+            return both[-1]
+    return shapes[-1]
+
+
+@dataclass
+class Sites:
+    """Point-symmetric places of an array: quads of four units at (+-dx, +-dy), each two
+    diagonal pairs, then pairs on the centre row or column, then the centre unit."""
+    rows: int
+    cols: int
+    slots: list          # (unit, partner) pairs; quad k holds slots 2k (main) and 2k + 1 (anti)
+    quads: int
+    centre: tuple = None
+
+
+def sites_of(rows, cols):
+    slots = []
     for c in range(cols // 2):
-        bins.append((c, [(r, c, rows - 1 - r, cols - 1 - c) for r in range(rows)]))
+        for r in range(rows // 2):
+            slots.append(((r, c), (rows - 1 - r, cols - 1 - c)))
+            slots.append(((r, cols - 1 - c), (rows - 1 - r, c)))
+    quads = len(slots) // 2
     if cols % 2:
-        m = cols // 2
-        bins.append((m, [(r, m, rows - 1 - r, m) for r in range(rows // 2)]))
-    return bins
+        slots += [((r, cols // 2), (rows - 1 - r, cols // 2)) for r in range(rows // 2)]
+    if rows % 2:
+        slots += [((rows // 2, c), (rows // 2, cols - 1 - c)) for c in range(cols // 2)]
+    centre = (rows // 2, cols // 2) if rows % 2 and cols % 2 else None
+    return Sites(rows, cols, slots, quads, centre)
 
 
-def candidates(size, remaining, shares, limit):
-    """Pair counts for one bin: at most `limit` capacitors, sorted by distance from the ideal shares."""
-    names = list(remaining)
-    found = []
-    for support_size in range(1, min(limit, len(names)) + 1):
-        for support in combinations(names, support_size):
-            def split(index, left, chosen):
-                if index == len(support) - 1:
-                    if 1 <= left <= remaining[support[index]]:
-                        found.append(dict(chosen, **{support[index]: left}))
-                    return
-                for value in range(1, min(left, remaining[support[index]]) + 1):
-                    split(index + 1, left - value, dict(chosen, **{support[index]: value}))
-                    if len(found) > CANDIDATES_MAX:
-                        raise ArrayError(f"counts: the placement search needs more than "
-                                         f"{CANDIDATES_MAX} candidates for one column")
-            split(0, size, {})
-
-    def cost(vector):
-        return sum((vector.get(n, 0) - shares[n]) ** 2 for n in names)
-
-    return sorted(found, key=lambda v: (round(cost(v), 9), tuple(-v.get(n, 0) for n in names)))
+def matched_groups(counts, matched):
+    groups = []
+    seen = set()
+    for group in matched or []:
+        names = tuple(group)
+        if len(names) != 2 or any(n not in counts for n in names) or seen & set(names):
+            raise ArrayError(f"matched: {names} must be two capacitors of counts, each in one group only")
+        if counts[names[0]] != counts[names[1]] or counts[names[0]] % 2:
+            raise ArrayError(f"matched: {names} must have the same even unit count")
+        seen |= set(names)
+        groups.append(names)
+    return groups
 
 
-def assign_bins(sizes, pairs, limit, centre_bin=None, centre_label=None):
-    total = sum(pairs.values())
-    best = {"cost": math.inf, "plan": None}
-    nodes = [0]
-    cache = {}
-
-    def search(index, remaining, plan, cost_so_far):
-        nodes[0] += 1
-        if nodes[0] > SEARCH_NODES or cost_so_far >= best["cost"]:
-            return
-        if index == len(sizes):
-            best["cost"], best["plan"] = cost_so_far, list(plan)
-            return
-        open_names = [n for n, v in remaining.items() if v > 0]
-        if len(open_names) > limit * (len(sizes) - index):
-            return
-        size = sizes[index]
-        live = {n: v for n, v in remaining.items() if v > 0}
-        shares = {n: pairs[n] * size / total for n in live}
-        reserve = 1 if index == centre_bin and centre_label is not None else 0
-        key = (size, tuple(live.items()))
-        if key not in cache:
-            cache[key] = candidates(size, live, shares, limit) if size else [{}]
-        for vector in cache[key]:
-            if reserve and centre_label not in vector and len(vector) >= limit:
-                continue
-            cost = sum((vector.get(n, 0) - shares[n]) ** 2 for n in live)
-            left = {n: remaining[n] - vector.get(n, 0) for n in remaining}
-            search(index + 1, left, plan + [vector], cost_so_far + cost)
-
-    search(0, dict(pairs), [], 0.0)
-    return best["plan"]
+def placement_cost(sites, labels, counts, limit):
+    """Each capacitor should see the quadratic gradients that the whole array sees, and no
+    column may need more TopMetal2 tracks than it holds. A matched pair shares its quads and so
+    sees the same dx^2 and dy^2, but opposite dx*dy, which is weighted heavily for that reason."""
+    rows, cols = sites.rows, sites.cols
+    cr, cc = (rows - 1) / 2, (cols - 1) / 2
+    whole = (sum((c - cc) ** 2 for c in range(cols)) / cols, sum((r - cr) ** 2 for r in range(rows)) / rows)
+    sums = {n: [0.0, 0.0, 0.0] for n in counts}
+    columns = [set() for _ in range(cols)]
+    for (unit, partner), label in zip(sites.slots, labels):
+        r, c = unit
+        dx, dy = c - cc, r - cr
+        total = sums[label]
+        total[0] += 2 * dx * dx
+        total[1] += 2 * dy * dy
+        total[2] += 2 * dx * dy
+        columns[c].add(label)
+        columns[partner[1]].add(label)
+    if sites.centre is not None:
+        columns[sites.centre[1]].add(centre_label(counts))
+    cost = 0.0
+    total_units = sum(counts.values())
+    for name, count in counts.items():
+        x2, y2, xy = (v / count for v in sums[name])
+        cost += count / total_units * ((x2 - whole[0]) ** 2 + (y2 - whole[1]) ** 2 + XY_WEIGHT * xy ** 2)
+    overflow = sum(max(0, len(column) - limit) for column in columns)
+    return cost + OVERFLOW_COST * overflow, overflow
 
 
-def interleave(vector, order):
-    left = dict(vector)
+def centre_label(counts):
+    odd = [n for n, v in counts.items() if v % 2]
+    return odd[0] if odd else None
+
+
+def initial_labels(sites, counts, groups):
+    quad_tokens = [g for g in groups for _ in range(counts[g[0]] // 2)]
+    if len(quad_tokens) > sites.quads:
+        raise ArrayError(f"matched: the groups need {len(quad_tokens)} quads of four units, the "
+                         f"{sites.rows} x {sites.cols} array has {sites.quads}")
+    grouped = {n for g in groups for n in g}
+    lone = [n for n in counts if n not in grouped for _ in range(counts[n] // 2)]
+    labels = []
+    for a, b in quad_tokens:
+        labels += [a, b]
+    labels += interleave_pairs(lone, counts)
+    return labels
+
+
+def interleave_pairs(tokens, counts):
+    left = {}
+    for n in tokens:
+        left[n] = left.get(n, 0) + 1
+    order = list(left)
     sequence = []
     while any(left.values()):
-        ranked = sorted((n for n in order if left.get(n, 0) > 0),
-                        key=lambda n: (-left[n], order.index(n)))
+        ranked = sorted((n for n in order if left[n] > 0), key=lambda n: (-left[n], order.index(n)))
         pick = next((n for n in ranked if not sequence or n != sequence[-1]), ranked[0])
         sequence.append(pick)
         left[pick] -= 1
     return sequence
 
 
-def place(counts, unit_w=UNIT_UM, unit_l=UNIT_UM, kit="ihp-sg13g2"):
+def anneal(sites, labels, counts, groups, limit, seed=REFINE_SEED, steps=REFINE_STEPS):
+    """Swap whole quads, flip quads and swap pairs of unmatched capacitors; matched pairs stay
+    on the two diagonals of their quads, which gives them equal gradients by construction."""
+    import random
+
+    rng = random.Random(seed)
+    labels = list(labels)
+    grouped = {n for g in groups for n in g}
+    cost, overflow = placement_cost(sites, labels, counts, limit)
+    best, best_cost, best_overflow = list(labels), cost, overflow
+    start = max(cost, 1.0) * 0.05
+    for step in range(steps):
+        temperature = start * (1e-5 ** (step / steps))
+        trial = list(labels)
+        move = rng.random()
+        if move < 0.4 and sites.quads > 1:
+            i, j = rng.sample(range(sites.quads), 2)
+            trial[2 * i:2 * i + 2], trial[2 * j:2 * j + 2] = trial[2 * j:2 * j + 2], trial[2 * i:2 * i + 2]
+        elif move < 0.6 and sites.quads:
+            k = rng.randrange(sites.quads)
+            trial[2 * k], trial[2 * k + 1] = trial[2 * k + 1], trial[2 * k]
+        else:
+            free = [i for i, n in enumerate(trial) if n not in grouped]
+            if len(free) < 2:
+                continue
+            i, j = rng.sample(free, 2)
+            trial[i], trial[j] = trial[j], trial[i]
+        if trial == labels:
+            continue
+        new, new_overflow = placement_cost(sites, trial, counts, limit)
+        if new <= cost or rng.random() < math.exp((cost - new) / temperature):
+            labels, cost, overflow = trial, new, new_overflow
+            if cost < best_cost:
+                best, best_cost, best_overflow = list(labels), cost, overflow
+    return best, best_overflow
+
+
+def place(counts, unit_w=UNIT_UM, unit_l=UNIT_UM, kit="ihp-sg13g2", matched=None):
     kit = get_kit(kit) if isinstance(kit, str) else kit
     check_request(counts, unit_w, unit_l, kit)
+    groups = matched_groups(counts, matched)
     total = sum(counts.values())
-    rows, cols = grid_shape(total)
+    rows, cols = grid_shape(total, even=bool(groups))
     odd = [n for n, v in counts.items() if v % 2]
     if total % 2 == 0 and odd:
         raise ArrayError(f"counts: {', '.join(odd)} have an odd unit count in an array of {total} "
@@ -252,31 +323,20 @@ def place(counts, unit_w=UNIT_UM, unit_l=UNIT_UM, kit="ihp-sg13g2"):
         raise ArrayError(f"counts: {', '.join(odd)} have odd unit counts, and only one capacitor "
                          f"can hold the centre unit")
     limit = tracks_per_column(unit_w, kit)
-    order = list(counts)
-
-    bins = bins_of(rows, cols)
-    pairs = {n: v // 2 for n, v in counts.items()}
-    centre_label = odd[0] if odd else None
-    centre_bin = len(bins) - 1 if centre_label else None
-    sizes = [len(slots) for _, slots in bins]
-    plan = assign_bins(sizes, {n: v for n, v in pairs.items() if v}, limit, centre_bin, centre_label)
-    if plan is None:
-        raise ArrayError(f"counts: no common-centroid placement in {rows} x {cols} units keeps "
-                         f"each column to {limit} capacitors, the TopMetal2 tracks one column holds")
+    sites = sites_of(rows, cols)
+    labels, overflow = anneal(sites, initial_labels(sites, counts, groups), counts, groups, limit)
+    if overflow:
+        raise ArrayError(f"counts: no common-centroid placement in {rows} x {cols} units was found "
+                         f"that keeps each column to {limit} capacitors, the TopMetal2 tracks one "
+                         f"column holds")
 
     grid = [[None] * cols for _ in range(rows)]
-    for (_, slots), vector in zip(bins, plan):
-        for (r, c, pr, pc), label in zip(slots, interleave(vector, order)):
-            grid[r][c] = label
-            grid[pr][pc] = label
-    if centre_label:
-        grid[rows // 2][cols // 2] = centre_label
-    placement = Placement(dict(counts), rows, cols, grid, limit)
-    for c in range(cols):
-        if len(placement.column_nets(c)) > limit:
-            raise ArrayError(f"counts: column {c} needs {len(placement.column_nets(c))} tracks, "
-                             f"more than the {limit} it holds")
-    return placement
+    for (unit, partner), label in zip(sites.slots, labels):
+        grid[unit[0]][unit[1]] = label
+        grid[partner[0]][partner[1]] = label
+    if sites.centre is not None:
+        grid[sites.centre[0]][sites.centre[1]] = centre_label(counts)
+    return Placement(dict(counts), rows, cols, grid, limit)
 
 
 # drawing
@@ -401,7 +461,7 @@ def draw(placement, unit_w=UNIT_UM, unit_l=UNIT_UM, kit="ihp-sg13g2"):
             else:
                 x0 = width + kit.metal_space_wide + k * m5_pitch
             trunk_x[net] = (snap(x0), snap(x0 + TRUNK_WIDTH_M5))
-    slots = int(math.floor((plate_h - 2 * 0.9) / TRACK_PITCH_M4 + 1e-9)) + 1
+    slots = int(math.floor((plate_h - 2 * TRACK_FIRST_M4) / TRACK_PITCH_M4 + 1e-9)) + 1
     half_via4 = kit.magic_via4_area / 2
     half_m4 = TRACK_WIDTH_M4 / 2
     track_y = {net: [] for net in nets}
@@ -412,15 +472,15 @@ def draw(placement, unit_w=UNIT_UM, unit_l=UNIT_UM, kit="ihp-sg13g2"):
                              f"the {slots} it holds")
         for k, net in enumerate(row_nets):
             _, y = origin(r + 1, 0)
-            yt = snap(y + 0.9 + k * TRACK_PITCH_M4)
+            yt = snap(y + TRACK_FIRST_M4 + k * TRACK_PITCH_M4)
             track_y[net].append(yt)
             columns = [c for c in range(cols) if placement.grid[r][c] == net]
             xs = [origin(0, c + 1)[0] for c in columns]
             tx0, tx1 = trunk_x[net]
             if bottom_side[net] == "left":
-                x0, x1 = tx0, max(xs) + plate_w - 0.05
+                x0, x1 = tx0, max(xs) + plate_w - TRACK_END_INSET_M4
             else:
-                x0, x1 = min(xs) + 0.05, tx1
+                x0, x1 = min(xs) + TRACK_END_INSET_M4, tx1
             geo.shapes.append(Rect("m4", x0, yt - half_m4, x1, yt + half_m4))
             xv = snap((tx0 + tx1) / 2)
             geo.shapes.append(Rect("via4", xv - half_via4, yt - half_via4, xv + half_via4, yt + half_via4))
@@ -432,14 +492,15 @@ def draw(placement, unit_w=UNIT_UM, unit_l=UNIT_UM, kit="ihp-sg13g2"):
                                            xm + half_via4, yt + half_via4))
     for net in nets:
         x0, x1 = trunk_x[net]
-        y0 = min(track_y[net]) - half_m4 - 0.2
-        y1 = max(track_y[net]) + half_m4 + 0.2
+        y0 = min(track_y[net]) - half_m4 - TRUNK_END_M5
+        y1 = max(track_y[net]) + half_m4 + TRUNK_END_M5
         geo.shapes.append(Rect("m5", x0, y0, x1, y1))
         geo.ports.append(Port("m5", x0, y0, x1, y0 + TRUNK_WIDTH_M5, name=f"{net}_bot"))
 
     x, y = origin(0, 0)
-    geo.ports.append(Port("m6", x + plate_w / 2 - 1, y + plate_h / 2 - 1,
-                          x + plate_w / 2 + 1, y + plate_h / 2 + 1, name=DUMMY_NET))
+    half = TRUNK_WIDTH_TM1 / 2
+    geo.ports.append(Port("m6", x + plate_w / 2 - half, y + plate_h / 2 - half,
+                          x + plate_w / 2 + half, y + plate_h / 2 + half, name=DUMMY_NET))
     geo.width, geo.height = width, height
     return geo
 
@@ -455,8 +516,9 @@ def tcl(cell, geometry):
                         unit_w=geometry.unit_w, unit_l=geometry.unit_l)
 
 
-def build(cell, counts, build_dir=Path("build"), unit_w=UNIT_UM, unit_l=UNIT_UM, kit="ihp-sg13g2"):
-    placement = place(counts, unit_w, unit_l, kit)
+def build(cell, counts, build_dir=Path("build"), unit_w=UNIT_UM, unit_l=UNIT_UM, kit="ihp-sg13g2",
+          matched=None):
+    placement = place(counts, unit_w, unit_l, kit, matched)
     geometry = draw(placement, unit_w, unit_l, kit)
     script = tcl(cell, geometry)
     gds = magic.run(cell, script, Path(build_dir))

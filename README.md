@@ -2,7 +2,7 @@
 
 leamatch is a Python library of layout primitives for the 3.3 V devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos and cap_cmim). We prove it on a real block, the double-delay, single-OTA, double-sampled switched-capacitor resonator of a 10.7 MHz bandpass delta-sigma modulator, together with its fully differential OTA and CMFB. The modulator shares its chip with a digital decimator, so supply rejection is the figure that matters most.
 
-A primitive is a Python function that writes a Magic Tcl script, and Magic in batch turns the script into GDS. The schematics and testbenches are drawn in xschem and simulated with ngspice on the kit's models. The first cells built are the two capacitor arrays of the resonator, `cap_array_r5` and `cap_array_r4`. The design is described in `doc/resonator.rst`.
+A primitive is a Python function that writes a Magic Tcl script, and Magic in batch turns the script into GDS. The schematics and testbenches are drawn in xschem and simulated with ngspice on the kit's models. The first cells built are the two capacitor arrays of the resonator, `cap_array_r5` and `cap_array_r4`. The documents in `doc/` describe the resonator as planned, the built capacitor arrays and the reviews of the plan.
 
 ## Getting started
 
@@ -40,6 +40,8 @@ DRC is the kit's KLayout deck, run by signoff. LVS is signoff's own check, in wh
 | `leamatch/ngspice.py` | batch ngspice runs with the kit's set-up |
 | `leamatch/capacitance.py` | hand value of a cap_cmim capacitor |
 | `leamatch/build.py` | builds the layouts of named cells |
+| `leamatch/checks/` | our own checks of built views, such as the common-centroid check of an array's GDS |
+| `leamatch/measure/` | measurements on extracted netlists, such as the capacitor read-out of an array |
 | `xschem/` | schematics |
 | `signoff/leamatch.toml` | the sign-off configuration |
 | `signoff/leamatch.limits.toml` | the specification, copied unchanged from the locked file |
