@@ -1,4 +1,3 @@
-import shutil
 from pathlib import Path
 
 import pytest
@@ -9,14 +8,6 @@ from leamatch.measure.array_caps import (CAPACITORS, NetlistError, hand_figures,
 ROOT = Path(__file__).resolve().parents[1]
 PAIR = ROOT / "tests" / "cases" / "array_caps_pair.spice"
 EXTRACTED = ROOT / "build" / "extracted"
-RUNS = ROOT / "build" / "runs"
-
-
-@pytest.fixture
-def run_dir(request):
-    folder = RUNS / request.node.name
-    shutil.rmtree(folder, ignore_errors=True)
-    return folder
 
 
 def extracted(cell):

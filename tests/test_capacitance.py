@@ -1,4 +1,3 @@
-import shutil
 from pathlib import Path
 
 import pytest
@@ -6,7 +5,6 @@ import pytest
 from leamatch.capacitance import CMIM_AREA_F_PER_UM2, cmim_capacitance
 from leamatch.ngspice import run_deck
 
-RUNS = Path(__file__).resolve().parents[1] / "build" / "runs"
 
 # The series 55 mOhm of the cell is far below 1/(wC) at 1 MHz, so -Im(i)/w is C itself.
 DECK = """\
@@ -23,13 +21,6 @@ print {figure}
 .endc
 .end
 """
-
-
-@pytest.fixture
-def run_dir(request):
-    folder = RUNS / request.node.name
-    shutil.rmtree(folder, ignore_errors=True)
-    return folder
 
 
 def simulate(w_um, l_um, figure, run_dir):

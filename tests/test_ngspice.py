@@ -1,11 +1,9 @@
-import shutil
 from pathlib import Path
 
 import pytest
 
 from leamatch.ngspice import NgspiceError, run_deck
 
-RUNS = Path(__file__).resolve().parents[1] / "build" / "runs"
 
 DIVIDER = """\
 divider
@@ -20,13 +18,6 @@ print mid_v
 .endc
 .end
 """
-
-
-@pytest.fixture
-def run_dir(request):
-    folder = RUNS / request.node.name
-    shutil.rmtree(folder, ignore_errors=True)
-    return folder
 
 
 def test_parses_good_deck(run_dir):

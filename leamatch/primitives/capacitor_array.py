@@ -38,7 +38,7 @@ RESONATOR_ARRAYS = {
 }
 
 
-# Path A against path B, in each half: the ratio F of one path against the other's
+# matched pairs: path A against path B in each half
 PATH_MATCHED = [("cs_ap", "cs_bp"), ("cs_an", "cs_bn"), ("ch_ap", "ch_bp"), ("ch_an", "ch_bn")]
 
 
@@ -254,11 +254,11 @@ def initial_labels(sites, counts, groups):
     labels = []
     for a, b in quad_tokens:
         labels += [a, b]
-    labels += interleave_pairs(lone, counts)
+    labels += interleave_pairs(lone)
     return labels
 
 
-def interleave_pairs(tokens, counts):
+def interleave_pairs(tokens):
     left = {}
     for n in tokens:
         left[n] = left.get(n, 0) + 1
