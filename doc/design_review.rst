@@ -37,7 +37,7 @@ None of the findings is tied directly to the arrays. Finding 8 reads the extract
    * - 5
      - Halving the W of the input pair cuts gm by about 25 %, and settling at the slow corner moves from 9 ns to about 10.3 ns, a narrow catch. SNDR moves by less than 0.1 dB because the model samples at the end of the 22.5 ns phase.
      - medium
-     - Every fault has a prediction in the plan. The sndr leg of this fault is a listed miss from the start, the sizing code prints each fault's predicted figure and the design is never tuned to keep a catch.
+     - Every fault has a prediction in the plan. The sndr leg of this fault is a listed miss from the start, the sizing code prints each fault's predicted figure, and no design change may be made only to keep a catch.
      - The fault entries, with the miss on the pending list (planned).
    * - 6
      - The settling budget left out the summing-node switches and used the wrong slew rate. The six transmission gates and the shield lower beta from 0.76 to 0.73, each output slews at 226 V/us rather than 450 V/us, and the slow corner needs 9.8 to 10.3 ns against the planned 9 ns.
