@@ -13,7 +13,7 @@ class NgspiceError(RuntimeError):
     pass
 
 
-def run_deck(deck_text, run_dir, figures=(), timeout=None):
+def run_deck(deck_text, run_dir, figures=()):
     """Run deck_text in run_dir and return every `name = value` line it prints, as floats.
 
     Each name in figures must be printed exactly once with a readable number.
@@ -35,12 +35,9 @@ def run_deck(deck_text, run_dir, figures=(), timeout=None):
     # -D sets num_threads before the deck is read, so the deck itself stays as written
     try:
         result = subprocess.run(["ngspice", "-b", "-D", "num_threads=1", "deck.cir"],
-                                cwd=run_dir, env=env, capture_output=True, text=True,
-                                timeout=timeout)
+                                cwd=run_dir, env=env, capture_output=True, text=True)
     except FileNotFoundError as error:
         raise NgspiceError(f"ngspice cannot be started: {error}") from error
-    except subprocess.TimeoutExpired as error:
-        raise NgspiceError(f"ngspice ran past {timeout} s in {run_dir}") from error
     (run_dir / "deck.out").write_text(result.stdout)
     (run_dir / "deck.err").write_text(result.stderr)
 

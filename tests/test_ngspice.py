@@ -65,8 +65,3 @@ def test_used_run_folder_fails(run_dir):
     (run_dir / "old.cir").write_text("* earlier run\n")
     with pytest.raises(NgspiceError, match="not empty"):
         run_deck(DIVIDER.format(extra=""), run_dir, ["mid_v"])
-
-
-def test_timeout_fails(run_dir):
-    with pytest.raises(NgspiceError, match="ran past"):
-        run_deck(DIVIDER.format(extra=""), run_dir, ["mid_v"], timeout=1e-3)

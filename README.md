@@ -46,5 +46,5 @@ DRC is the kit's KLayout deck, run by signoff. LVS is signoff's own check, in wh
 | `signoff/leamatch.toml` | the sign-off configuration |
 | `signoff/leamatch.limits.toml` | the specification, copied unchanged from the locked file |
 | `signoff/pending` | items that are not met yet |
-| `tests/` | unit tests, with `cases/`, `fixtures/` and `faults/` |
+| `tests/` | unit tests, with our own inputs in `cases/` and the planted faults in `faults/` |
 | `doc/` | design documents |
