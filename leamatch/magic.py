@@ -7,6 +7,8 @@ from pathlib import Path
 
 import jinja2
 
+from leamatch.gds import GdsError, read_cell
+
 TEMPLATES = Path(__file__).parent / "templates"
 DONE_MARK = "LEAMATCH-DONE"
 ERROR_MARK = "LEAMATCH-ERROR"
@@ -48,17 +50,10 @@ def magic_lines(text: str) -> list[str]:
 
 
 def check_gds(gds: Path, cell: str) -> None:
-    import klayout.db as kdb
-
-    if not gds.is_file() or gds.stat().st_size == 0:
-        raise MagicError(f"Magic wrote no GDS for {cell}: {gds}")
-    layout = kdb.Layout()
     try:
-        layout.read(str(gds))
-    except RuntimeError as err:
-        raise MagicError(f"the GDS of {cell} cannot be read: {err}") from None
-    if not layout.has_cell(cell):
-        raise MagicError(f"the GDS of {cell} has no cell {cell}")
+        read_cell(gds, cell)
+    except GdsError as err:
+        raise MagicError(f"Magic's output for {cell}: {err}") from None
 
 
 def run(cell: str, script: str, build: Path = Path("build"), magic: str = "magic") -> Path:

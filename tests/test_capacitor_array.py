@@ -86,7 +86,7 @@ def test_built_gds_moved_unit_fails():
 
 
 def test_gds_missing_or_garbled(tmp_path):
-    with pytest.raises(ArrayCheckError, match="no such GDS"):
+    with pytest.raises(ArrayCheckError, match="no GDS"):
         read_units(tmp_path / "absent.gds", "cap_array_r5")
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"\x00\x06\x00\x02\x00\x05not a stream file")

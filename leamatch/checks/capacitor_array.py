@@ -1,7 +1,8 @@
 """Read a capacitor array back from its GDS and hold it to the common-centroid rules."""
 
 from dataclasses import dataclass
-from pathlib import Path
+
+from leamatch.gds import GdsError, read_cell
 
 LAYERS = {
     "mim": (36, 0),
@@ -33,17 +34,10 @@ def read_units(gds, cell):
     """Every MIM unit with its centre in um and the nets of its plates, by the port labels."""
     import klayout.db as kdb
 
-    gds = Path(gds)
-    if not gds.is_file():
-        raise ArrayCheckError(f"{gds}: no such GDS")
-    layout = kdb.Layout()
     try:
-        layout.read(str(gds))
-    except RuntimeError as err:
-        raise ArrayCheckError(f"{gds}: cannot be read: {err}") from None
-    if not layout.has_cell(cell):
-        raise ArrayCheckError(f"{gds}: no cell {cell}")
-    top = layout.cell(cell)
+        layout, top = read_cell(gds, cell)
+    except GdsError as err:
+        raise ArrayCheckError(str(err)) from None
 
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
     layers = {}

@@ -83,18 +83,10 @@ class Placement:
         return ((self.rows - 1) / 2, (self.cols - 1) / 2)
 
     def column_nets(self, col):
-        seen = []
-        for r in range(self.rows):
-            if self.grid[r][col] not in seen:
-                seen.append(self.grid[r][col])
-        return seen
+        return list(dict.fromkeys(self.grid[r][col] for r in range(self.rows)))
 
     def row_nets(self, row):
-        seen = []
-        for c in range(self.cols):
-            if self.grid[row][c] not in seen:
-                seen.append(self.grid[row][c])
-        return seen
+        return list(dict.fromkeys(self.grid[row]))
 
     def text(self):
         width = max(len(k) for k in self.counts)
