@@ -224,3 +224,15 @@ def test_matched_needs_quads(tmp_path):
     with pytest.raises(ca.ArrayError, match="quads"):
         ca.build("bad", {"a": 2, "b": 2, "c": 1}, tmp_path, matched=[("a", "b")])
     assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("shift, off", [(0.02, False), (0.03, True)])
+def test_centroid_tolerance_edges(drawn, shift, off):
+    # one unit of ch_ap out of ten moved by `shift` puts its centroid shift / 10 off the centre,
+    # against a tolerance of half the 0.005 um grid
+    _, geometry = drawn["cap_array_r5"]
+    units = units_from_geometry(geometry)
+    index = next(i for i, u in enumerate(units) if u.top == "ch_ap_top")
+    units[index] = dataclasses.replace(units[index], x=round(units[index].x + shift, 4))
+    errors = [e for e in check_units(units, ARRAYS["cap_array_r5"]) if e.startswith("ch_ap: centroid")]
+    assert bool(errors) == off
