@@ -2,7 +2,6 @@
 
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -27,14 +26,21 @@ def run_deck(deck_text, run_dir, figures=()):
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise NgspiceError("PDK_ROOT is not set")
-    shutil.copyfile(Path(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"),
-                    run_dir / ".spiceinit")
+    kit_init = Path(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+    if not kit_init.is_file():
+        raise NgspiceError(f"the kit's ngspice set-up is missing: {kit_init}")
+    setup = kit_init.read_text()
+    if setup and not setup.endswith("\n"):
+        setup += "\n"
+
+    # ngspice 45 ignores -D num_threads and OMP_NUM_THREADS and still runs two
+    # OpenMP threads, so one thread is set in the run folder's .spiceinit instead
+    (run_dir / ".spiceinit").write_text(setup + "set num_threads=1\n")
     (run_dir / "deck.cir").write_text(deck_text)
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
 
-    # -D sets num_threads before the deck is read, so the deck itself stays as written
     try:
-        result = subprocess.run(["ngspice", "-b", "-D", "num_threads=1", "deck.cir"],
+        result = subprocess.run(["ngspice", "-b", "deck.cir"],
                                 cwd=run_dir, env=env, capture_output=True, text=True)
     except FileNotFoundError as error:
         raise NgspiceError(f"ngspice cannot be started: {error}") from error

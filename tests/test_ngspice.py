@@ -1,3 +1,6 @@
+import os
+import threading
+import time
 from pathlib import Path
 
 import pytest
@@ -18,6 +21,45 @@ print mid_v
 .endc
 .end
 """
+
+# 50k fixed steps, about 2 s
+HV_NMOS = """\
+hv nmos thread count
+.lib cornerMOShv.lib mos_tt
+vsupply vdd 0 dc 3.3
+vgate gate 0 pulse(0 3.3 0 1n 1n 49n 100n)
+rload1 vdd drain1 1k
+rload2 vdd drain2 1k
+rload3 vdd drain3 1k
+rload4 vdd drain4 1k
+xm1 drain1 gate 0 0 sg13_hv_nmos w=10u l=0.45u ng=1
+xm2 drain2 gate 0 0 sg13_hv_nmos w=10u l=0.45u ng=1
+xm3 drain3 gate 0 0 sg13_hv_nmos w=10u l=0.45u ng=1
+xm4 drain4 gate 0 0 sg13_hv_nmos w=10u l=0.45u ng=1
+.control
+tran 10p 0.5u 0 10p
+let drain_end = v(drain1)[length(v(drain1)) - 1]
+print drain_end
+.endc
+.end
+"""
+
+
+def watch_threads(run_dir, done, counts):
+    """Append the Threads: count of every ngspice process running in run_dir, until done."""
+    while not done.is_set():
+        for process in Path("/proc").iterdir():
+            try:
+                if (process / "comm").read_text().strip() != "ngspice":
+                    continue
+                if os.readlink(process / "cwd") != str(run_dir):
+                    continue
+                for line in (process / "status").read_text().splitlines():
+                    if line.startswith("Threads:"):
+                        counts.append(int(line.split()[1]))
+            except OSError:
+                continue
+        time.sleep(0.02)
 
 
 def test_parses_good_deck(run_dir):
@@ -64,4 +106,32 @@ def test_used_run_folder_fails(run_dir):
     run_dir.mkdir(parents=True)
     (run_dir / "old.cir").write_text("* earlier run\n")
     with pytest.raises(NgspiceError, match="not empty"):
+        run_deck(DIVIDER.format(extra=""), run_dir, ["mid_v"])
+
+
+def test_spiceinit_sets_one_thread(run_dir):
+    run_deck(DIVIDER.format(extra=""), run_dir, ["mid_v"])
+    kit = Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+    lines = (run_dir / ".spiceinit").read_text().splitlines()
+    assert lines[:-1] == kit.read_text().splitlines()
+    assert lines[-1] == "set num_threads=1"
+
+
+def test_runs_one_thread(run_dir):
+    done = threading.Event()
+    counts = []
+    watcher = threading.Thread(target=watch_threads, args=(run_dir.resolve(), done, counts))
+    watcher.start()
+    try:
+        run_deck(HV_NMOS, run_dir, ["drain_end"])
+    finally:
+        done.set()
+        watcher.join()
+    assert len(counts) >= 5
+    assert max(counts) == 1
+
+
+def test_missing_kit_setup_fails(run_dir, tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(NgspiceError, match="set-up is missing"):
         run_deck(DIVIDER.format(extra=""), run_dir, ["mid_v"])
