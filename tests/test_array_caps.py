@@ -30,8 +30,28 @@ def test_pair_by_hand():
     assert figures["c_ch_ap_ff"] == pytest.approx(holding)
     assert figures["f_ap"] == pytest.approx(153.6 / 604.8)
     assert figures["top_parasitic_cs_ap_ff"] == pytest.approx(1.5 + 0.7 + 0.5)
-    assert figures["top_parasitic_ch_ap_ff"] == pytest.approx(0.7)
+    assert figures["top_vss_cs_ap_ff"] == pytest.approx(1.5 + 0.5)
+    assert figures["top_other_cs_ap_ff"] == pytest.approx(0.7)
+
+    # unit X4 from the top plate to vss
+    unit = 1.5 * 2 * 2 + 0.04 * 2 * (2 + 2)
+    assert figures["top_parasitic_ch_ap_ff"] == pytest.approx(0.7 + unit + 0.4 + 0.25 + 0.1)
+    assert figures["top_vss_ch_ap_ff"] == pytest.approx(unit + 0.4 + 0.25)
+    assert figures["top_other_ch_ap_ff"] == pytest.approx(0.7 + 0.1)
     assert "ab_ratio_error_pct" not in figures
+
+
+@pytest.mark.parametrize("net, to_vss, to_other", [
+    ("vss", 1.5 + 0.5, 0.7),
+    ("0", 1.5 + 0.5, 0.7),
+    ("ch_ap_bot", 0.5, 0.7 + 1.5),
+])
+def test_split_follows_net(tmp_path, net, to_vss, to_other):
+    moved = tmp_path / "moved.spice"
+    moved.write_text(PAIR.read_text().replace("Cw1 cs_ap_top vss 1.5f", f"Cw1 cs_ap_top {net} 1.5f", 1))
+    figures = hand_figures(read_netlist(moved), ["cs_ap"])
+    assert figures["top_vss_cs_ap_ff"] == pytest.approx(to_vss)
+    assert figures["top_other_cs_ap_ff"] == pytest.approx(to_other)
 
 
 # worst half
@@ -70,6 +90,17 @@ def test_broken_netlist_fails(tmp_path, old, new, message):
         read_netlist(broken)
 
 
+@pytest.mark.parametrize("old, new, message", [
+    ("Rsubstrate untied_substrate 0 1m", "", "untied_substrate is not tied to 0"),
+    ("vss", "gnd", "no port vss"),
+])
+def test_missing_ground_fails(tmp_path, old, new, message):
+    broken = tmp_path / "broken.spice"
+    broken.write_text(PAIR.read_text().replace(old, new))
+    with pytest.raises(NetlistError, match=message):
+        hand_figures(read_netlist(broken), ["cs_ap"])
+
+
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(NetlistError, match="no such netlist"):
         read_netlist(tmp_path / "absent.spice")
@@ -83,7 +114,7 @@ def test_command_line(capsys):
     assert "no port cs_an_top" in capsys.readouterr().err
     assert main([str(extracted("cap_array_r4"))]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert len(printed) == 2 * len(CAPACITORS) + 8
+    assert len(printed) == 4 * len(CAPACITORS) + 8
     assert float(printed["f_bn"]) == pytest.approx(0.25, rel=1e-3)
 
 
@@ -97,7 +128,8 @@ def test_extracted_array(cell, ratio, run_dir):
     assert hand.keys() == simulated.keys()
     for name in CAPACITORS:
         assert simulated[f"c_{name}_ff"] == pytest.approx(hand[f"c_{name}_ff"], rel=1e-3)
-        assert simulated[f"top_parasitic_{name}_ff"] == pytest.approx(
-            hand[f"top_parasitic_{name}_ff"], rel=1e-3)
+        for part in ("parasitic", "vss", "other"):
+            assert simulated[f"top_{part}_{name}_ff"] == pytest.approx(
+                hand[f"top_{part}_{name}_ff"], rel=1e-3)
     for figure in ("f_ap", "f_an", "f_bp", "f_bn"):
         assert hand[figure] == pytest.approx(ratio, rel=1e-3)

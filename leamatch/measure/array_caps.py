@@ -15,6 +15,8 @@ PATHS = ("a", "b")
 HALVES = ("p", "n")
 GROUND = "0"
 SUBSTRATE = "untied_substrate"
+VSS = "vss"
+TIE_OHMS = 1.0
 FREQUENCY = 1e6
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3,
@@ -169,6 +171,22 @@ def plates(netlist, name):
     return top, bottom
 
 
+def ground_nets(netlist):
+    """The nets that are ground on the chip: the vss port, the substrate and node 0."""
+    if VSS not in netlist.ports:
+        raise NetlistError(f"{netlist.path}: {netlist.cell} has no port {VSS}")
+
+    # the substrate counts as ground only through Magic's Rsubstrate
+    used = (any(SUBSTRATE in pair for pair in netlist.parasitics)
+            or any(SUBSTRATE in nets for nets in netlist.units))
+    tied = any({first, second} == {SUBSTRATE, GROUND} and ohms <= TIE_OHMS
+               for _, first, second, ohms in netlist.resistors)
+    if used and not tied:
+        raise NetlistError(f"{netlist.path}: {SUBSTRATE} is not tied to {GROUND} "
+                           f"by {TIE_OHMS:g} ohm or less")
+    return {VSS, SUBSTRATE, GROUND}
+
+
 def ratio_figures(capacitance):
     """F = Cs/Ch per path and half, and the A/B ratio error of each half in percent."""
     figures = {}
@@ -190,17 +208,26 @@ def ratio_figures(capacitance):
     return figures
 
 
-def collect(names, capacitance, top_parasitic):
+def collect(names, capacitance, top_vss, top_other):
     figures = {f"c_{name}_ff": capacitance[name] * 1e15 for name in names}
     figures.update(ratio_figures(capacitance))
-    figures.update({f"top_parasitic_{name}_ff": top_parasitic[name] * 1e15 for name in names})
+    figures.update({f"top_parasitic_{name}_ff": (top_vss[name] + top_other[name]) * 1e15
+                    for name in names})
+    figures.update({f"top_vss_{name}_ff": top_vss[name] * 1e15 for name in names})
+    figures.update({f"top_other_{name}_ff": top_other[name] * 1e15 for name in names})
     return figures
 
 
 def hand_figures(netlist, names):
     """Each capacitor from its units and the parasitics across its plates, with the kit's typical figures."""
+    ground = ground_nets(netlist)
+    couplings = list(netlist.parasitics.items())
+    couplings += [(nets, sum(cmim_capacitance(unit.w_um, unit.l_um) for unit in units))
+                  for nets, units in netlist.units.items()]
+
     capacitance = {}
-    top_parasitic = {}
+    top_vss = {}
+    top_other = {}
     for name in names:
         top, bottom = plates(netlist, name)
         if (bottom, top) in netlist.units:
@@ -214,15 +241,20 @@ def hand_figures(netlist, names):
                              + netlist.parasitics.get(net_pair(top, bottom), 0.0))
 
         # everything else on the top plate, units to other nets included
-        other = 0.0
-        for pair, value in netlist.parasitics.items():
-            if top in pair and pair != net_pair(top, bottom) and pair != (top, top):
-                other += value
-        for (first, second), others in netlist.units.items():
-            if top in (first, second) and (first, second) != (top, bottom) and first != second:
-                other += sum(cmim_capacitance(unit.w_um, unit.l_um) for unit in others)
-        top_parasitic[name] = other
-    return collect(names, capacitance, top_parasitic)
+        to_vss = to_other = 0.0
+        for (first, second), value in couplings:
+            if top not in (first, second) or first == second:
+                continue
+            far = second if first == top else first
+            if far == bottom:
+                continue
+            if far in ground:
+                to_vss += value
+            else:
+                to_other += value
+        top_vss[name] = to_vss
+        top_other[name] = to_other
+    return collect(names, capacitance, top_vss, top_other)
 
 
 DECK = """\
@@ -246,9 +278,10 @@ def ngspice_figures(netlist_path, names, run_dir):
     """Each capacitor from an AC run of the extracted array at 1 MHz, every undriven port at AC ground.
 
     The bottom plate is driven and the current into the top plate gives the capacitor. Driving the
-    top plate alone gives its whole load, and the top parasitic is what is left after the capacitor.
+    top plate alone gives its whole load, and the current into each other port tells where it goes.
     """
     netlist = read_netlist(netlist_path)
+    ground_nets(netlist)
     instances = []
     measures = []
     omega = 2 * math.pi * FREQUENCY
@@ -263,28 +296,39 @@ def ngspice_figures(netlist_path, names, run_dir):
         instances.append(f"vdrive_{name} drive_{name} 0 dc 0 ac 1")
         instances.append(f"vsense_{name} sense_{name} 0 dc 0")
 
-        # top plate driven alone
-        nodes = {top: f"load_{name}"}
+        # top plate driven alone, every other port but vss into its own 0 V sense source
+        others = [port for port in netlist.ports if port not in (top, bottom, VSS)]
+        sensed = others + [bottom]
+        nodes = {port: f"{port}_from_{name}" for port in sensed}
+        nodes[top] = f"load_{name}"
         instances.append(f"xload_{name} " + " ".join(nodes.get(port, GROUND) for port in netlist.ports)
                          + f" {netlist.cell}")
         instances.append(f"vload_{name} load_{name} 0 dc 0 ac 1")
+        for port in sensed:
+            instances.append(f"v{port}_from_{name} {port}_from_{name} 0 dc 0")
         instances.append("")
 
-        # vsense carries the current into the top plate, vload the current out of its top plate
+        # vsense carries the current into the top plate, vload the current out of its top plate.
+        # The substrate is tied to node 0 inside the subcircuit, so its current reaches no port
+        # source. We take the current to vss as the load less the current into every other port.
+        currents = " + ".join(f"imag(i(v{port}_from_{name}))" for port in others) or "0"
         measures.append(f"let c_{name}_ff = imag(i(vsense_{name})) / {omega!r} * 1e15")
         measures.append(f"let load_{name}_ff = -imag(i(vload_{name})) / {omega!r} * 1e15")
-        measures.append(f"print c_{name}_ff load_{name}_ff")
+        measures.append(f"let back_{name}_ff = imag(i(v{bottom}_from_{name})) / {omega!r} * 1e15")
+        measures.append(f"let other_{name}_ff = ({currents}) / {omega!r} * 1e15")
+        measures.append(f"print c_{name}_ff load_{name}_ff back_{name}_ff other_{name}_ff")
 
     deck = DECK.format(cell=netlist.cell, netlist=Path(netlist_path).resolve(),
                        instances="\n".join(instances), measures="\n".join(measures),
                        frequency=FREQUENCY)
-    wanted = [f"{kind}_{name}_ff" for name in names for kind in ("c", "load")]
+    wanted = [f"{kind}_{name}_ff" for name in names for kind in ("c", "load", "back", "other")]
     values = run_deck(deck, run_dir, wanted)
 
     capacitance = {name: values[f"c_{name}_ff"] * 1e-15 for name in names}
-    top_parasitic = {name: (values[f"load_{name}_ff"] - values[f"c_{name}_ff"]) * 1e-15
-                     for name in names}
-    return collect(names, capacitance, top_parasitic)
+    top_other = {name: values[f"other_{name}_ff"] * 1e-15 for name in names}
+    top_vss = {name: (values[f"load_{name}_ff"] - values[f"back_{name}_ff"]
+                      - values[f"other_{name}_ff"]) * 1e-15 for name in names}
+    return collect(names, capacitance, top_vss, top_other)
 
 
 def main(argv=None):
