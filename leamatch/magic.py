@@ -1,6 +1,7 @@
 """Magic in batch: render a primitive's Tcl and turn it into GDS."""
 
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -12,6 +13,11 @@ from leamatch.gds import GdsError, read_cell
 TEMPLATES = Path(__file__).parent / "templates"
 DONE_MARK = "LEAMATCH-DONE"
 ERROR_MARK = "LEAMATCH-ERROR"
+CELL_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
+
+# The kit's device generators clamp a parameter they cannot draw and go on, saying so only on stderr
+# ("Capacitor width must be <= 30.0"), so these lines fail a run.
+KIT_COMPLAINT = re.compile(r"\b(must be|can't be)\b")
 
 
 class MagicError(RuntimeError):
@@ -49,6 +55,12 @@ def magic_lines(text: str) -> list[str]:
     return [line for line in text.splitlines() if any(word in line.lower() for word in words)]
 
 
+def check_cell_name(cell) -> None:
+    if not isinstance(cell, str) or not CELL_NAME.fullmatch(cell):
+        raise MagicError(f"{cell!r} is not a usable cell name: letters, digits and underscores, "
+                         f"starting with a letter")
+
+
 def check_gds(gds: Path, cell: str) -> None:
     try:
         read_cell(gds, cell)
@@ -58,6 +70,7 @@ def check_gds(gds: Path, cell: str) -> None:
 
 def run(cell: str, script: str, build: Path = Path("build"), magic: str = "magic") -> Path:
     """Run the script in build/magic/CELL and copy the GDS to build/gds/CELL.gds."""
+    check_cell_name(cell)
     if shutil.which(magic) is None:
         raise MagicError(f"Magic ({magic}) is not on PATH")
     rundir = build / "magic" / cell
@@ -78,6 +91,9 @@ def run(cell: str, script: str, build: Path = Path("build"), magic: str = "magic
     if result.returncode != 0 or errors or f"{DONE_MARK} {cell}" not in output:
         detail = "\n".join(errors + magic_lines(output)[-20:]) or output[-2000:]
         raise MagicError(f"Magic failed on {cell} (exit {result.returncode}):\n{detail}")
+    complaints = [line.strip() for line in output.splitlines() if KIT_COMPLAINT.search(line)]
+    if complaints:
+        raise MagicError(f"the kit's generator changed a parameter of {cell}:\n" + "\n".join(complaints))
 
     produced = rundir / f"{cell}.gds"
     check_gds(produced, cell)

@@ -57,3 +57,33 @@ def test_pdk_root_unset(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(magic.MagicError, match="PDK_ROOT"):
         magic.run("probe", script(""), tmp_path)
+
+
+def cap_script(w, l):
+    body = (f"load probe\nbox values 0 0 0 0\nmagic::gencell sg13g2::cap_cmim c1 w {w} l {l}\n"
+            f"select top cell\nsave probe\ngds write probe.gds\nputs \"{magic.DONE_MARK} probe\"")
+    return script(body)
+
+
+@pytest.mark.parametrize("w, l, complaint", [
+    (1.995, 5.0, "Capacitor width must be >= 2.00"),
+    (5.0, 1.995, "Capacitor length must be >= 2.00"),
+    (30.005, 5.0, "Capacitor width must be <= 30.0"),
+    (5.0, 30.005, "Capacitor length must be <= 30.0"),
+])
+def test_kit_generator_complaint_fails(w, l, complaint, tmp_path):
+    with pytest.raises(magic.MagicError, match=complaint.replace(".", r"\.")):
+        magic.run("probe", cap_script(w, l), tmp_path)
+    assert not (tmp_path / "gds").exists()
+
+
+@pytest.mark.parametrize("w, l", [(2.0, 2.0), (30.0, 30.0)])
+def test_kit_generator_limits_pass(w, l, tmp_path):
+    assert magic.run("probe", cap_script(w, l), tmp_path).stat().st_size > 0
+
+
+@pytest.mark.parametrize("cell", ["bad name", "1probe", "a/b", "", None])
+def test_bad_cell_name_writes_nothing(cell, tmp_path):
+    with pytest.raises(magic.MagicError, match="not a usable cell name"):
+        magic.run(cell, script(""), tmp_path)
+    assert list(tmp_path.iterdir()) == []
