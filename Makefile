@@ -4,7 +4,7 @@ SHELL := /bin/bash
 
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-CELLS := cap_array_r5 cap_array_r4
+CELLS := cap_array_r5 cap_array_r4 cap_array_min_unit cap_array_max_unit
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 GDS := $(CELLS:%=build/gds/%.gds)

@@ -6,7 +6,9 @@ from pathlib import Path
 
 from leamatch.primitives import capacitor_array
 
-CELLS = {name: (capacitor_array.build, counts) for name, counts in capacitor_array.RESONATOR_ARRAYS.items()}
+CELLS = {name: {"counts": counts, "matched": capacitor_array.PATH_MATCHED}
+         for name, counts in capacitor_array.RESONATOR_ARRAYS.items()}
+CELLS.update(capacitor_array.LIMIT_ARRAYS)
 
 
 def main(argv=None):
@@ -19,12 +21,13 @@ def main(argv=None):
     if unknown:
         parser.error(f"unknown cell {', '.join(unknown)}; known cells are {', '.join(CELLS)}")
     for cell in args.cells:
-        builder, counts = CELLS[cell]
-        placement, geometry, gds = builder(cell, counts, args.build, matched=capacitor_array.PATH_MATCHED)
+        placement, geometry, gds = capacitor_array.build(cell, build_dir=args.build, **CELLS[cell])
         print(f"{cell}: {placement.rows} x {placement.cols} units and a dummy ring, "
               f"{geometry.width:.2f} x {geometry.height:.2f} um of plates, {gds}")
         if args.map:
             print(placement.text())
+            if placement.centred is False:
+                print("the smallest matched pairs could not be kept nearest the centre")
     return 0
 
 

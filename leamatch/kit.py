@@ -26,6 +26,7 @@ class Kit:
     # Metal4 and Metal5
     metal_width_min: float = 0.20        # Mn.a
     metal_space_min: float = 0.21        # Mn.b
+    metal_space_mid: float = 0.24        # Mn.e, a line over 0.39 um wide with 1 um of run
     metal_space_wide: float = 0.60       # Mn.f, a line over 10 um wide with 10 um of run
     metal_wide_width: float = 10.0       # Mn.f
     metal_width_no_slit: float = 30.0    # Slt.c
@@ -58,6 +59,12 @@ class Kit:
 
     # latch-up: NMOS to substrate tie
     substrate_tie_distance_max: float = 20.0   # LU.b
+
+    # the kit's Magic cap_cmim generator: it widens a side below the minimum and cuts one above
+    # the maximum, and says so only on stderr; it insets TopMetal1 in the MIM
+    magic_cap_side_min: float = 2.00
+    magic_cap_side_max: float = 30.0
+    magic_cap_topmetal1_inset: float = 0.20
 
     # Magic's contact areas (cut plus metal enclosure) as the kit's Magic tech file draws them
     magic_via4_area: float = 0.29        # 0.19 cut, 0.05 end enclosure

@@ -21,7 +21,10 @@ def test_schematic_netlists(tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
     text = spice.read_text()
     assert ".subckt cap_array_r4 cs_ap_top cs_ap_bot" in text
-    assert text.count("cap_cmim w=12.86u l=12.86u") == 9
+    assert text.count("cap_cmim w=12.86u l=12.86u") == 8
+    assert "Xdummy_rows vss vss cap_cmim w=12.86u l=2u m=20" in text
+    assert "Xdummy_columns vss vss cap_cmim w=2u l=12.86u m=8" in text
+    assert "Xdummy_corners vss vss cap_cmim w=2u l=2u m=4" in text
 
 
 @pytest.mark.parametrize("case, word", [("netlist_missing_symbol", "IS MISSING"),

@@ -44,6 +44,14 @@ N 1660 0 1660 60 {lab=vss}
 N 1600 60 1660 60 {lab=vss}
 N 1600 30 1600 60 {lab=vss}
 N 1660 0 1700 0 {lab=vss}
+N 1660 -60 1760 -60 {lab=vss}
+N 1760 -60 1920 -60 {lab=vss}
+N 1760 -60 1760 -30 {lab=vss}
+N 1920 -60 1920 -30 {lab=vss}
+N 1660 60 1760 60 {lab=vss}
+N 1760 60 1920 60 {lab=vss}
+N 1760 30 1760 60 {lab=vss}
+N 1920 30 1920 60 {lab=vss}
 C {iopin.sym} 20 -80 0 0 {name=p1 lab=cs_ap_top}
 C {iopin.sym} 20 80 0 0 {name=p2 lab=cs_ap_bot}
 C {iopin.sym} 220 -80 0 0 {name=p3 lab=cs_an_top}
@@ -109,9 +117,21 @@ w=12.86u
 l=12.86u
 m=10
 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=dummy
+C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=dummy_rows
 model=cap_cmim
 w=12.86u
+l=2u
+m=16
+spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1760 0 0 0 {name=dummy_columns
+model=cap_cmim
+w=2u
 l=12.86u
-m=32
+m=12
+spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1920 0 0 0 {name=dummy_corners
+model=cap_cmim
+w=2u
+l=2u
+m=4
 spiceprefix=X}

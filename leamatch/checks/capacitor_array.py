@@ -28,6 +28,8 @@ class Unit:
     y: float
     top: str
     bottom: str
+    w: float = 0.0
+    h: float = 0.0
 
 
 def read_units(gds, cell):
@@ -70,14 +72,15 @@ def read_units(gds, cell):
         for plate in ("topmetal1", "metal5"):
             net = l2n.probe_net(layers[plate], kdb.DPoint(centre.x * dbu, centre.y * dbu))
             names.append(net.expanded_name() if net is not None else "")
-        units.append(Unit(round(centre.x * dbu, 4), round(centre.y * dbu, 4), names[0], names[1]))
+        units.append(Unit(round(centre.x * dbu, 4), round(centre.y * dbu, 4), names[0], names[1],
+                          round(box.width() * dbu, 4), round(box.height() * dbu, 4)))
     if not units:
         raise ArrayCheckError(f"{gds}: {cell} holds no MIM unit")
     return units
 
 
-def check_units(units, counts, dummy="vss", grid=0.005):
-    """Errors of an array read back: counts, plate nets, centroids and the dummy ring."""
+def check_units(units, counts, dummy="vss", grid=0.005, dummy_side=2.0):
+    """Errors of an array read back: counts, plate nets, centroids, the sizes and the dummy ring."""
     errors = []
     xs = sorted({u.x for u in units})
     ys = sorted({u.y for u in units})
@@ -115,6 +118,15 @@ def check_units(units, counts, dummy="vss", grid=0.005):
     inner_dummies = [u for u in units if u not in edge and u.top == dummy]
     if inner_dummies:
         errors.append(f"{len(inner_dummies)} dummy units lie inside the ring")
+
+    # sizes: equal units inside, dummies dummy_side across the ring
+    inner = [u for u in units if u not in edge]
+    if len({(u.w, u.h) for u in inner}) > 1:
+        errors.append(f"the units inside the ring have {len({(u.w, u.h) for u in inner})} sizes")
+    wide = [u for u in edge if (u.y in (ys[0], ys[-1]) and abs(u.h - dummy_side) > grid / 2)
+            or (u.x in (xs[0], xs[-1]) and abs(u.w - dummy_side) > grid / 2)]
+    if wide:
+        errors.append(f"{len(wide)} dummies of the ring are not {dummy_side} um across the ring")
     return errors
 
 
@@ -124,13 +136,13 @@ def check_gds(gds, cell, counts, dummy="vss"):
         raise ArrayCheckError(f"{cell}: " + "; ".join(errors))
 
 
-def units_from_geometry(geometry, dummy_label="dummy", dummy="vss"):
+def units_from_geometry(geometry, dummy_label="dummy", dummy="vss", enclosure=0.6):
     """The generator's own placement, ring included, in the form read from a GDS."""
-    half_w = geometry.unit_w / 2 + 0.6
-    half_l = geometry.unit_l / 2 + 0.6
     units = []
     for unit in geometry.units:
         label = unit["label"]
         top, bottom = (dummy, dummy) if label == dummy_label else (f"{label}_top", f"{label}_bot")
-        units.append(Unit(round(unit["x"] + half_w, 4), round(unit["y"] + half_l, 4), top, bottom))
+        units.append(Unit(round(unit["x"] + enclosure + unit["w"] / 2, 4),
+                          round(unit["y"] + enclosure + unit["l"] / 2, 4), top, bottom,
+                          unit["w"], unit["l"]))
     return units
