@@ -2,7 +2,30 @@
 
 leamatch is a Python library of layout primitives for the 3.3 V devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos and cap_cmim). We prove it on a real block, the double-delay, single-OTA, double-sampled switched-capacitor resonator of a 10.7 MHz bandpass delta-sigma modulator, together with its fully differential OTA and CMFB. The modulator shares its chip with a digital decimator, so supply rejection is the figure that matters most.
 
-A primitive is a Python function that writes a Magic Tcl script, and Magic in batch turns the script into GDS. The schematics and testbenches are drawn in xschem and simulated with ngspice on the kit's models. The first cells built are the two capacitor arrays of the resonator, `cap_array_r5` and `cap_array_r4`. The documents in `doc/` describe the resonator as planned, the built capacitor arrays and the reviews of the plan.
+A primitive is a Python function that writes a Magic Tcl script, and Magic in batch turns the script into GDS. The schematics and testbenches are drawn in xschem and simulated with ngspice on the kit's models. The first cells built are the two capacitor arrays of the resonator, `cap_array_r5` and `cap_array_r4`, and two arrays of the smallest and largest unit that the generator draws, `cap_array_min_unit` and `cap_array_max_unit`. The documents in `doc/` describe the resonator as planned, the built capacitor arrays and the reviews of the plan.
+
+## Building an array of your own
+
+A capacitor array of any ratio is one call. Here Cs and Ch of two time-interleaved paths, with Ch three times Cs, and each path matched against the other:
+
+```python
+from leamatch.primitives import capacitor_array
+
+counts = {"cs_a": 2, "cs_b": 2, "ch_a": 6, "ch_b": 6}
+placement, geometry, gds = capacitor_array.build(
+    "cap_array_1to3", counts, matched=[("cs_a", "cs_b"), ("ch_a", "ch_b")])
+print(placement.text())
+```
+
+This writes `build/gds/cap_array_1to3.gds` with 0.25 pF units (12.86 um square, `unit_w` and `unit_l` set another size from 2.0 um to 30 um), a ring of narrow dummies on `vss` and the ports `cs_a_top`, `cs_a_bot` and so on (`capacitor_array.port_order(counts)` gives their order). A request that the generator cannot draw cleanly raises `ArrayError` naming the parameter and its limit, and writes nothing.
+
+To sign the array off, draw its schematic apart from the generator (xschem or SPICE, the units of each capacitor as one cap_cmim with `m`), add the cell to the `[library]` cells of your signoff configuration with its layout and schematic, and run the whole configuration:
+
+```
+signoff run signoff/NAME.toml
+```
+
+While you work, `signoff run signoff/NAME.toml --only drc,lvs,pex` runs the layout checks alone. That prints SIGNOFF PARTIAL, which is not a sign-off. An analog configuration also needs its specification rows measured by benches before it can pass, as the resonator's does here.
 
 ## Getting started
 
@@ -35,7 +58,7 @@ DRC is the kit's KLayout deck, run by signoff. LVS is signoff's own check, in wh
 |---|---|
 | `leamatch/kit.py` | the kit's numbers that the generators use, each with the name of its DRC rule |
 | `leamatch/magic.py` | runs Magic in batch on a rendered script |
-| `leamatch/primitives/` | one module for each primitive |
+| `leamatch/primitives/` | one module for each primitive (today `capacitor_array`) |
 | `leamatch/templates/` | jinja2 templates of the Magic scripts |
 | `leamatch/ngspice.py` | batch ngspice runs with the kit's set-up |
 | `leamatch/capacitance.py` | hand value of a cap_cmim capacitor |
