@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan for the resonator, its OTA and its CMFB had a design review before any cell was drawn, and the plan was changed as each finding required. The table below restates the findings of *Design review of the plan* in our own words. Findings 9 to 11 come from its section "Change after the review: a gain-boosted OTA", which covers the move to a gain-boosted folded cascode. Every fix now stands in the plan (*leamatch architecture*). Only the two capacitor arrays are built so far, so each test or run that covers a finding is still planned.
+The plan for the resonator, its OTA and its CMFB had a design review before any cell was drawn, and the plan was changed as each finding required. The table below restates the findings of *Design review of the plan* in our own words. Findings 9 to 11 come from its section "Change after the review: a gain-boosted OTA", which covers the move to a gain-boosted folded cascode. Findings 12 to 16 come from its section "Review of the second turn's changes" and stand in the last section below. Every fix now stands in the plan (*leamatch architecture*). Only the capacitor arrays are built so far, so each test or run that covers findings 1 to 15 is still planned.
 
-None of the findings is tied directly to the arrays. Finding 8 reads the extraction of ``cap_array_r4``, but the run that covers it is the sndr bench.
+None of findings 1 to 11 is tied directly to the arrays. Finding 8 reads the extraction of ``cap_array_r4``, but the run that covers it is the sndr bench.
 
 .. list-table::
    :header-rows: 1
@@ -154,3 +154,43 @@ The rules above change the plan for the resonator, so the change had one review 
      - low
      - The same one-run rule as finding 6 removes the second run, and the bench sets its tolerance for the band it measures.
      - As for finding 6 (planned). Key ``todo:case:settle_hold_all``.
+
+Review of the second turn's changes
+-----------------------------------
+
+The plan then took in the four cases above, and the first arrays as built (26,155 and 24,684 um2) led to a ring of narrow dummies. One reviewer was given the specification, the plan and a description of the built arrays, and hunted faults in these changes by reading, hand calculation, a numpy run of the loop and two small ngspice decks. Its five findings are below. Only finding 16 concerns a part that is built, the arrays, and its tests run in CI. Each other finding has its own row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 12
+     - The pinned start holds the outputs, summing nodes and Ch plates, but not the CMFB control node or the plates of Cc and Cr, which have no DC path. A sink gate behind an off switch settled at 0.43 V against a 0.9 V bias, and when the run starts the output common mode moves by about 0.55 V. The upper side of a 2.4 V step then reaches 2.65 V at the slow corner, above the 2.13 to 2.25 V ceiling, and the settle run holds its phases for 200 ns, so nothing refreshes.
+     - high
+     - The pinned start also holds the CMFB control node and the plates of Cc and Cr at their settled values. Every resonator bench fails a run whose output common mode leaves vcm by more than 20 mV in its measuring window.
+     - A settle run at the slow corner that prints its output common mode, and a post-script test with a common mode 21 mV off, which must fail (planned). Key ``todo:case:cmfb_pinned_start``.
+   * - 13
+     - The sign-off run does not fit the CI time. The plan's own table adds up to about 65 us of resonator transient (psrr 25 us, startup and its fault 26 us, sndr quiet runs 11 us, settle 2.5 us), about 226 CPU-minutes at the estimated device cost against a budget of 120, while the plan claimed 30 us. A synthetic resonator of the same size timed afterwards needed 146 CPU-minutes.
+     - high
+     - The plan states the full sum and the levers in order (startup at its own tolerance and step, psrr and quiet runs of 8 samples, then the cost measured on the extracted resonator). The resonator schematic is timed as soon as it exists. Seeds and corners are never cut.
+     - One psrr run and one startup run timed on the resonator schematic, and the budget table updated from them (planned). Key ``todo:case:signoff_time_budget``.
+   * - 14
+     - The SNDR budget had no line for capacitor mismatch. The kit's mismatch gives a worst A/B error of F1 near 0.13 % in 30 samples. At 0.7 of the reference its mirror is -82.7 dBc alone, 4.7 ps of skew alone gives -75.0 dBc and both together -73.1 dBc, because in this loop they add in amplitude. With 0.6 dB for jitter and noise about 70.6 dB is left, and the f0 charge tone may then be only about 35 aC a sample, not 90 aC.
+     - medium
+     - The SNDR budget has a mismatch line. The total skew allowance is cut to 0.01 % of T (2.3 ps) and the generator's share to 0.005 % (1.2 ps), which brings the mirror of both to -76.6 dBc.
+     - The model's report of each cost alone and together, and the sndr_mc row (planned). Key ``todo:case:sndr_mismatch_budget``.
+   * - 15
+     - The dropped Ch unit cannot fail sndr. The fault breaks LVS, so signoff keeps only the nets labelled in the top cell. The quiet run reads the skew on the buffered pae and pbe nets, which were not labelled, so the probe fails and a void run is no catch. ngspice only warns "IC on non-existent node, ignored", so pinned nodes can drop out silently.
+     - medium
+     - The top cell labels both summing nodes, the buffered pae and pbe nets and the CMFB nodes, and probes and ``.ic`` lines name only labelled nets. A run whose log holds that warning fails.
+     - The sndr command tested on a netlist with labelled names only, and the fault entry for the sndr row (planned). Keys ``todo:case:top_cell_labels`` and ``todo:fault:ch_unit_dropped_sndr``.
+   * - 16
+     - The narrow ring had a DRC trap and a read-out that cannot fail. The kit's Magic generator widens a cap_cmim side below 2.00 um and says so only on stderr, and a corner dummy 1.14 um square is 1.2996 um2, under MIM.f. Extracted units carry their drawn size, so edge and inner units always read alike.
+     - low
+     - The dummies are 2.00 um across the ring. The generator's request check holds MIM.f for units and dummies and the 2.0 to 30 um sides that the kit's generator draws, and the Magic runner fails on the kit generator's own complaint lines. No read-out is claimed for edge units against inner ones.
+     - The request tests in ``tests/test_capacitor_array.py`` with a case just past each limit on both sides (2.0 and 30 um sides, the TopVia2 landing, MIM.f of the corner dummy with a kit whose MIM.f is 4.005 um2), the runner tests in ``tests/test_magic.py`` on the kit generator's four complaints, the ring tests on the built GDS (a missing dummy and a dummy cut off vss fail), and drc, lvs and pex of ``cap_array_min_unit`` and ``cap_array_max_unit`` in every sign-off run.
