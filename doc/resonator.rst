@@ -84,12 +84,12 @@ The block also gates each X and IX phase with pae or pbe to make an early versio
 Capacitor arrays
 ----------------
 
-The two capacitor arrays are built, and *Capacitor arrays* describes them. Cs and Ch of both paths and both halves of one resonator share one common-centroid array of 0.25 pF units, ``cap_array_r5`` for resonator 1 and ``cap_array_r4`` for resonator 2. The top plates go to the summing side and the bottom plates to the driven side. The kit's mismatch model puts the sigma of the Cs/Ch ratio error between paths A and B near 0.085 %, so the 0.1 % stretch row for that error will be missed by part of the mismatch samples.
+The two capacitor arrays are built, and *Capacitor arrays* describes them. Cs and Ch of both paths and both halves of one resonator share one common-centroid array of 0.25 pF units, ``cap_array_r5`` for resonator 1 and ``cap_array_r4`` for resonator 2. The top plates go to the summing side and the bottom plates to the driven side. A ring of narrow dummies brings them to 17,920 and 16,614 um2, within the area plan. The kit's mismatch model puts the sigma of the Cs/Ch ratio error between paths A and B near 0.085 %, so the 0.1 % stretch row for that error will be missed by part of the mismatch samples.
 
 Verification
 ------------
 
-Every resonator bench except startup begins from a pinned start, where ``.ic`` holds both outputs at vcm and every summing node and Ch plate pair at zero differential. Each output is loaded with 0.5 pF to vcm for the next stage's Cs. The rows are judged at the tt, slow and fast corners.
+Every resonator bench except startup begins from a pinned start, where ``.ic`` holds both outputs at vcm, every summing node and Ch plate pair at zero differential, and the CMFB's control node and the plates of Cc and Cr at their settled values (these have no DC path, so leakage would set them otherwise). A run whose output common mode leaves vcm by more than 20 mV in its measuring window fails. Probes and ``.ic`` lines name only nets that the top cell labels, because signoff keeps only those names under a planted layout fault, and a run whose log says that an ``.ic`` named a missing node fails too. Each output is loaded with 0.5 pF to vcm for the next stage's Cs. The rows are judged at the tt, slow and fast corners.
 
 .. list-table::
    :header-rows: 1

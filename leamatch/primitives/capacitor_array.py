@@ -1,4 +1,4 @@
-"""Common-centroid array of cap_cmim units with a ring of dummy units."""
+"""Common-centroid array of cap_cmim units with a ring of narrow dummies."""
 
 import math
 import re
