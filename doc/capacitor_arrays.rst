@@ -172,3 +172,204 @@ The narrow ring and the shorter row pitch bring both arrays within the area plan
 The wiring adds about 2.4 fF to each Cs and 12 fF (10 fF in ``cap_array_r4``) between its own plates, nearly equally for every capacitor, which is why F stays within 0.01 % of its design value. The A/B ratio error above is systematic and comes from the wiring alone. In ``cap_array_r5`` it grew from 0.00012 % to 0.0025 %, from wiring differences between the paths of 0.006 fF on Cs and 0.03 fF on Ch. That is still about a thirtieth of the random mismatch of the units (sigma about 0.085 % between the paths by the kit's model), which is left to the sndr bench under mismatch.
 
 Most of the top-plate wiring capacitance couples one summing-side plate to another, through the TopMetal2 tracks that cross other units and the sidewalls of neighbouring TopMetal1 plates. The Ch figures load a summing node while that Ch is in the feedback loop, and the Cs figures while that Cs dumps, so the OTA's settling equation must count both together with the switches and the shield. In the arrays now built the whole top-plate load of one Ch is 96 to 126 fF, against 99 to 152 fF before.
+
+Each capacitor
+~~~~~~~~~~~~~~
+
+The same read-out for every capacitor, before and now. C is the capacitor between its own plates, wiring included, and the last four columns are the wiring capacitance of its top plate to vss (the vss port and the substrate) and to every other net.
+
+``cap_array_r5``, in fF:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Capacitor
+     - C before
+     - C now
+     - to vss before
+     - to vss now
+     - to other nets before
+     - to other nets now
+   * - cs_ap
+     - 503.05
+     - 502.65
+     - 5.0
+     - 1.6
+     - 30.2
+     - 21.1
+   * - cs_an
+     - 503.05
+     - 502.65
+     - 7.1
+     - 6.3
+     - 33.2
+     - 31.3
+   * - cs_bp
+     - 503.05
+     - 502.65
+     - 2.4
+     - 2.4
+     - 25.2
+     - 27.2
+   * - cs_bn
+     - 503.05
+     - 502.65
+     - 4.9
+     - 1.8
+     - 37.1
+     - 34.1
+   * - ch_ap
+     - 2515.33
+     - 2513.40
+     - 27.4
+     - 21.4
+     - 100.2
+     - 90.7
+   * - ch_an
+     - 2515.37
+     - 2513.37
+     - 28.1
+     - 20.0
+     - 123.8
+     - 105.2
+   * - ch_bp
+     - 2515.34
+     - 2513.43
+     - 27.5
+     - 28.9
+     - 92.4
+     - 80.2
+   * - ch_bn
+     - 2515.38
+     - 2513.39
+     - 37.2
+     - 20.6
+     - 112.3
+     - 105.5
+
+F = Cs/Ch of ``cap_array_r5`` for each path and half, and the A/B ratio error of each half:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Figure
+     - before
+     - now
+   * - f_ap
+     - 0.1999924
+     - 0.1999897
+   * - f_an
+     - 0.1999904
+     - 0.1999893
+   * - f_bp
+     - 0.1999927
+     - 0.1999847
+   * - f_bn
+     - 0.1999903
+     - 0.1999880
+   * - A/B ratio error, half p
+     - -0.00012 %
+     - +0.00252 %
+   * - A/B ratio error, half n
+     - +0.00003 %
+     - +0.00064 %
+
+``cap_array_r4``, in fF:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Capacitor
+     - C before
+     - C now
+     - to vss before
+     - to vss now
+     - to other nets before
+     - to other nets now
+   * - cs_ap
+     - 503.05
+     - 502.66
+     - 8.4
+     - 4.3
+     - 29.6
+     - 20.7
+   * - cs_an
+     - 503.05
+     - 502.66
+     - 5.0
+     - 7.2
+     - 23.8
+     - 23.6
+   * - cs_bp
+     - 503.05
+     - 502.66
+     - 3.5
+     - 2.1
+     - 34.2
+     - 21.8
+   * - cs_bn
+     - 503.05
+     - 502.66
+     - 4.9
+     - 3.4
+     - 25.6
+     - 28.2
+   * - ch_ap
+     - 2012.27
+     - 2010.68
+     - 30.8
+     - 32.6
+     - 88.2
+     - 64.4
+   * - ch_an
+     - 2012.29
+     - 2010.67
+     - 34.2
+     - 19.9
+     - 66.8
+     - 88.3
+   * - ch_bp
+     - 2012.28
+     - 2010.67
+     - 41.9
+     - 29.7
+     - 82.5
+     - 66.7
+   * - ch_bn
+     - 2012.29
+     - 2010.67
+     - 27.2
+     - 21.2
+     - 71.6
+     - 82.4
+
+F = Cs/Ch of ``cap_array_r4`` for each path and half, and the A/B ratio error of each half:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Figure
+     - before
+     - now
+   * - f_ap
+     - 0.2499895
+     - 0.2499941
+   * - f_an
+     - 0.2499883
+     - 0.2499934
+   * - f_bp
+     - 0.2499890
+     - 0.2499942
+   * - f_bn
+     - 0.2499897
+     - 0.2499947
+   * - A/B ratio error, half p
+     - +0.00021 %
+     - -0.00005 %
+   * - A/B ratio error, half n
+     - -0.00053 %
+     - -0.00053 %
