@@ -71,11 +71,16 @@ def test_missing_unit_and_open_ring_fail(drawn):
 
 # built GDS
 
-@pytest.mark.parametrize("cell", ARRAYS)
-def test_built_gds(cell):
+@pytest.mark.parametrize("cell, counts, dummies", [
+    ("cap_array_r5", ARRAYS["cap_array_r5"], 32),
+    ("cap_array_r4", ARRAYS["cap_array_r4"], 32),
+    ("cap_array_min_unit", ca.LIMIT_ARRAYS["cap_array_min_unit"]["counts"], 16),
+    ("cap_array_max_unit", ca.LIMIT_ARRAYS["cap_array_max_unit"]["counts"], 20),
+])
+def test_built_gds(cell, counts, dummies):
     units = read_units(f"build/gds/{cell}.gds", cell)
-    assert check_units(units, ARRAYS[cell]) == []
-    assert sum(1 for u in units if u.top == "vss") == {"cap_array_r5": 32, "cap_array_r4": 32}[cell]
+    assert check_units(units, counts) == []
+    assert sum(1 for u in units if u.top == "vss") == dummies
 
 
 def test_built_gds_moved_unit_fails():
