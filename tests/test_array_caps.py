@@ -133,3 +133,15 @@ def test_extracted_array(cell, ratio, run_dir):
                 hand[f"top_{part}_{name}_ff"], rel=1e-3)
     for figure in ("f_ap", "f_an", "f_bp", "f_bn"):
         assert hand[figure] == pytest.approx(ratio, rel=1e-3)
+
+
+@pytest.mark.parametrize("ohms, tied", [("1", True), ("1.001", False)])
+def test_substrate_tie_limit(tmp_path, ohms, tied):
+    netlist = tmp_path / "tie.spice"
+    netlist.write_text(PAIR.read_text().replace("Rsubstrate untied_substrate 0 1m",
+                                                f"Rsubstrate untied_substrate 0 {ohms}"))
+    if tied:
+        assert "top_vss_cs_ap_ff" in hand_figures(read_netlist(netlist), ["cs_ap"])
+    else:
+        with pytest.raises(NetlistError, match="not tied"):
+            hand_figures(read_netlist(netlist), ["cs_ap"])

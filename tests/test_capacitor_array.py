@@ -401,3 +401,11 @@ def test_wide_dummy_fails(drawn):
     assert any("not 2.0 um across the ring" in e for e in errors)
     units[index] = dataclasses.replace(units[index], w=2.0)
     assert check_units(units, ARRAYS["cap_array_r4"]) == []
+
+
+def test_unequal_inner_unit_fails(drawn):
+    _, geometry = drawn["cap_array_r5"]
+    units = units_from_geometry(geometry)
+    index = next(i for i, u in enumerate(units) if u.top == "ch_bn_top")
+    units[index] = dataclasses.replace(units[index], w=ca.UNIT_UM + 0.005)
+    assert any("inside the ring have 2 sizes" in e for e in check_units(units, ARRAYS["cap_array_r5"]))

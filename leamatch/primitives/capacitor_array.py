@@ -424,8 +424,6 @@ class Frame:
     ys: list
     widths: list
     heights: list
-    pitch_x: float
-    pitch_y: float
 
     def plate_box(self, r, c):
         return self.xs[c], self.ys[r], self.xs[c] + self.widths[c], self.ys[r] + self.heights[r]
@@ -471,7 +469,7 @@ def frame_of(placement, unit_w, unit_l, kit):
 
     xs, widths = edges(placement.cols, pitch_x, gap_x, plate_w)
     ys, heights = edges(placement.rows, pitch_y, gap_y, plate_h)
-    return Frame(xs, ys, widths, heights, pitch_x, pitch_y)
+    return Frame(xs, ys, widths, heights)
 
 
 def draw_devices(geo, placement, frame, kit):
