@@ -1,0 +1,1 @@
+"""Behavioural model of the bandpass modulator and its SNDR estimator."""
