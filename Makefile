@@ -11,7 +11,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .DELETE_ON_ERROR:
-.PHONY: all venv layout netlist views extracted unit signoff test clean
+.PHONY: all venv layout netlist views extracted unit signoff test model-report clean
 
 all: signoff
 
@@ -52,6 +52,10 @@ signoff: views
 	signoff run signoff/leamatch.toml
 
 test: unit signoff
+
+# cost of each non-ideality in the behavioural model, the table that doc/model.rst includes
+model-report: venv
+	OMP_NUM_THREADS=1 $(PYTHON) -m leamatch.model.report doc/model_figures.rst
 
 clean:
 	rm -rf build
