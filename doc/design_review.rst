@@ -18,12 +18,12 @@ None of findings 1 to 11 is tied directly to the arrays. Finding 8 reads the ext
      - A skew of 0.1 % of T (23.4 ps) between paths A and B mirrors a tone 50 kHz above f0 to 50 kHz below it at -62 dBc. A loop run with it peaked at 61.8 dB of SNDR.
      - high
      - The datasheet asks for 0.05 % jitter and 0.01 % generator skew taken from one master edge. The block's own skew is measured on the extracted resonator under mismatch, the total is kept within 0.02 % (mirror near -76 dBc) and the SNDR budget carries the mirror.
-     - A model test in which a synthetic mirror at -62 dBc caps the estimator at 62 dB, and the sndr bench printing the skew it used (planned).
+     - A model test in which a synthetic mirror at -62 dBc caps the estimator at 62 dB (in ``tests/test_model_spectrum.py``), a loop test of the skew mirror against pi f dt, and the sndr bench printing the skew it used (planned).
    * - 2
      - The resonator was written as -F z^-2/(1+z^-2), but the switching gives F z^-1/(1+z^-2). With that form and no DAC delay the loop has roots at 1.097 and 0.911 and is unstable.
      - high
      - The resonator is F z^-1/(1+z^-2), as in equation (3) of the paper *Model with Behavior Simulation*, the reference for the modulator. The DAC charge of resonator 1 enters with its input sample and that of resonator 2 one sample later, which puts the poles at 0.93.
-     - Model tests of the pole radius and the NTF zeros, and the impulse response of the schematic resonator against the model in sample index and sign (planned).
+     - Model tests of the pole radius and the NTF zeros from a linearised run of the loop (in ``tests/test_model_loop.py``), and the impulse response of the schematic resonator against the model in sample index and sign (planned).
    * - 3
      - The PSRR bench measured the start-up state and the ripple phase instead of supply coupling. Ch and the SC CMFB are open at DC, and a 2 mV offset puts the outputs on the rails. The lossless resonator keeps that state for the whole record, and a ripple phase near 88 degrees hides one path's coupling by 29 dB.
      - high
@@ -93,7 +93,7 @@ A second review of the plan found four cases that it did not handle. Each now ha
      - High, because a tone at -66 dBc alone keeps the SNDR below the 70 dB row.
      - The extracted resonator run that gives the skew also measures the growth of the quiet output at fs/4. That growth is referred to the input and added to the SNDR model as an in-band tone at f0 for each corner and seed.
      - not built yet
-     - A model test in which a synthetic tone at f0 of -66 dBc caps the estimator at 66 dB, and the sndr bench printing the tone it used for each corner and seed (planned). Key ``todo:case:f0_charge_tone``.
+     - A model test in which a synthetic tone at f0 of -66 dBc caps the estimator at 66 dB (in ``tests/test_model_spectrum.py``), and the sndr bench printing the tone it used for each corner and seed (planned). Key ``todo:case:f0_charge_tone``.
    * - 3, hold capacitor opened at both ends together. Both switches of Ch open at the end of pax, and the signal-dependent channel charge of the output-side switch enters Ch. A charge of 1 fC is 0.4 mV on 2.5 pF, 2 mV at the input and about -51 dB of 0.7 V.
      - High, because a signal-dependent error near -51 dB is far larger than a 70 dB SNDR allows.
      - Inside the block each X and IX phase is gated with pae or pbe into an early version. The early versions drive the summing-side switches of Ch, which then open after the next stage samples and before the output-side switches.
@@ -183,7 +183,7 @@ The plan then took in the four cases above, and the first arrays as built (26,15
      - The SNDR budget had no line for capacitor mismatch. The kit's mismatch gives a worst A/B error of F1 near 0.13 % in 30 samples. At 0.7 of the reference its mirror is -82.7 dBc alone, 4.7 ps of skew alone gives -75.0 dBc and both together -73.1 dBc, because in this loop they add in amplitude. With 0.6 dB for jitter and noise about 70.6 dB is left, and the f0 charge tone may then be only about 35 aC a sample, not 90 aC.
      - medium
      - The SNDR budget has a mismatch line. The total skew allowance is cut to 0.01 % of T (2.3 ps) and the generator's share to 0.005 % (1.2 ps), which brings the mirror of both to -76.6 dBc.
-     - The model's report of each cost alone and together, and the sndr_mc row (planned). Key ``todo:case:sndr_mismatch_budget``.
+     - The model's report of each cost alone and together (*The behavioural model*, Figures), which gives 83.1 dB of mirror rejection for the 0.13 % error alone and 73.8 dB with 4.7 ps of skew of the same sign, and the sndr_mc row (planned).
    * - 15
      - The dropped Ch unit cannot fail sndr. The fault breaks LVS, so signoff keeps only the nets labelled in the top cell. The quiet run reads the skew on the buffered pae and pbe nets, which were not labelled, so the probe fails and a void run is no catch. ngspice only warns "IC on non-existent node, ignored", so pinned nodes can drop out silently.
      - medium

@@ -9,12 +9,29 @@ from leamatch.checks.capacitor_array import check_gds
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def test_readme_array_example(tmp_path):
+def readme_block(word):
     blocks = re.findall(r"```python\n(.*?)```", (ROOT / "README.md").read_text(), re.DOTALL)
-    assert len(blocks) == 1
-    result = subprocess.run([sys.executable, "-c", blocks[0]], cwd=tmp_path, capture_output=True,
-                            text=True, env=dict(os.environ, PYTHONPATH=str(ROOT)))
+    found = [block for block in blocks if word in block]
+    assert len(found) == 1, f"README has {len(found)} Python blocks with {word}"
+    return found[0]
+
+
+def run_block(block, folder):
+    return subprocess.run([sys.executable, "-c", block], cwd=folder, capture_output=True,
+                          text=True, env=dict(os.environ, PYTHONPATH=str(ROOT)))
+
+
+def test_readme_array_example(tmp_path):
+    result = run_block(readme_block("capacitor_array"), tmp_path)
     assert result.returncode == 0, result.stderr
     assert "cs_a" in result.stdout
     check_gds(tmp_path / "build" / "gds" / "cap_array_1to3.gds", "cap_array_1to3",
               {"cs_a": 2, "cs_b": 2, "ch_a": 6, "ch_b": 6})
+
+
+def test_readme_model_example(tmp_path):
+    result = run_block(readme_block("peak_search"), tmp_path)
+    assert result.returncode == 0, result.stderr
+    match = re.fullmatch(r"peak SNDR (\d+\.\d) dB at (-?\d+\.\d+) dB of the reference\n", result.stdout)
+    assert match, result.stdout
+    assert 60 < float(match[1]) < 90

@@ -27,6 +27,27 @@ signoff run signoff/NAME.toml
 
 While you work, `signoff run signoff/NAME.toml --only drc,lvs,pex` runs the layout checks alone. That prints SIGNOFF PARTIAL, which is not a sign-off. An analog configuration also needs its specification rows measured by benches before it can pass, as the resonator's does here.
 
+## The modulator model
+
+The behavioural model of the fourth-order modulator gives the peak SNDR for a set of OTA, capacitor, noise and clock figures. From Python, with the OTA at the gain row's limit, the clock's jitter requirement and kT/C noise:
+
+```python
+from leamatch.model.modulator import Clock, Modulator, Ota
+from leamatch.model.search import peak_search
+
+modulator = Modulator(ota=Ota(dc_gain=10 ** (66 / 20)), clock=Clock(jitter=11.7e-12), ktc=True)
+search = peak_search(modulator, levels_db=[-6, -3, -2, -1], samples=2 ** 14, seed=1)
+print(f"peak SNDR {search.sndr_peak_db:.1f} dB at {search.peak_level_db} dB of the reference")
+```
+
+The same from the command line, which prints `name = value` lines and, with `--plot DIR`, the spectrum and the SNDR against input level:
+
+```
+python -m leamatch.model --dc-gain-db 66 --jitter-ps 11.7 --ktc --seed 1
+```
+
+`python -m leamatch.model --help` lists every figure, and `doc/model.rst` describes the model and the cost of each non-ideality.
+
 ## Getting started
 
 The project needs these tools on the machine:
@@ -65,6 +86,7 @@ DRC is the kit's KLayout deck, run by signoff. LVS is signoff's own check, in wh
 | `leamatch/build.py` | builds the layouts of named cells |
 | `leamatch/checks/` | our own checks of built views, such as the common-centroid check of an array's GDS |
 | `leamatch/measure/` | measurements on extracted netlists, such as the capacitor read-out of an array |
+| `leamatch/model/` | the behavioural model of the modulator, its SNDR estimator and the report of its figures |
 | `xschem/` | schematics |
 | `signoff/leamatch.toml` | the sign-off configuration |
 | `signoff/leamatch.limits.toml` | the specification, copied unchanged from the locked file |
