@@ -272,3 +272,64 @@ def test_crossed_configuration_coefficient():
 def test_hold_halves_alone_leave_x_and_ix_equal():
     capacitors = Capacitors((CS1,) * 4, (2.52e-12, 2.48e-12, CH1, CH1))
     assert capacitors.coefficient(0) == pytest.approx(capacitors.coefficient(2), rel=1e-12)
+
+
+# charge sharing at the start of a phase
+
+def network_start(cs, ch, c_sum, c_load, last, held, dump):
+    """Output of the two-node network (output and summing node) just after Ch and Cs connect, before the
+    OTA acts: the driven plate of Cs moves by -dump and Ch carries the held voltage."""
+    matrix = np.array([[c_load + ch, -ch], [-ch, ch + cs + c_sum]])
+    charge = np.array([c_load * last + ch * held, -ch * held - cs * dump])
+    output, _ = np.linalg.solve(matrix, charge)
+    return output
+
+
+@pytest.mark.parametrize("c_load", [0.0, 0.5e-12, 1.6e-12, 10e-12])
+def test_charge_sharing_against_network(c_load):
+    capacitors = Capacitors.uniform(CS1, CH1, c_sum=0.425e-12, c_load=c_load)
+    share_held, share_kick = capacitors.charge_sharing(0)
+    last, held, dump = 0.3, -0.7, 0.25
+    expected = network_start(CS1, CH1, 0.425e-12, c_load, last, held, dump)
+    charge = CS1 / CH1 * dump
+    assert last + share_held * (held - last) - share_kick * charge == pytest.approx(expected, rel=1e-12)
+
+
+def test_charge_sharing_follows_the_crossed_hold():
+    capacitors = Capacitors((CS1,) * 4, (2.6e-12, 2.4e-12, CH1, CH1), c_sum=0.4e-12, c_load=1.6e-12)
+    straight, crossed = capacitors.charge_sharing(0), capacitors.charge_sharing(2)
+    halves = [network_start(CS1, ch, 0.4e-12, 1.6e-12, 0.0, 1.0, 0.0) for ch in (2.6e-12, 2.4e-12)]
+    assert straight[0] == pytest.approx(sum(halves) / 2, rel=1e-12)
+    assert crossed[0] == pytest.approx(straight[0], rel=1e-12)
+    assert capacitors.charge_sharing(1)[0] != pytest.approx(straight[0], rel=1e-6)
+
+
+def test_load_settles_the_whole_move():
+    # at 15 V/us the 0.2 V charge step slews for 12.5 ns and settles, but the 0.36 V move left after the
+    # kick through Ch needs 24 ns, more than the phase has
+    x = np.zeros(12)
+    x[0] = 1.0
+    slow = Ota(gbw=263e6, slew_rate=15e6)
+    charge_only = resonate(Capacitors.uniform(CS1, CH1, 0.425e-12), x, slow)
+    whole_move = resonate(Capacitors.uniform(CS1, CH1, 0.425e-12, 1.6e-12), x, slow)
+    ideal = resonate(Capacitors.uniform(CS1, CH1), x)
+    assert charge_only[1] == pytest.approx(ideal[1], abs=1e-6)
+    assert ideal[1] - whole_move[1] == pytest.approx(0.36 - 15e6 * SETTLE_TIME, abs=0.01)
+
+
+def test_load_with_ideal_ota_changes_nothing():
+    x = np.sin(np.arange(40) * 0.7)
+    loaded = resonate(Capacitors.uniform(CS1, CH1, 0.425e-12, 1.6e-12), x, Ota(gbw=263e6, slew_rate=452e6))
+    plain = resonate(Capacitors.uniform(CS1, CH1, 0.425e-12), x, Ota(gbw=263e6, slew_rate=452e6))
+    assert loaded == pytest.approx(plain, abs=1e-9)
+
+
+def test_rejects_negative_load():
+    with pytest.raises(ModelError):
+        Capacitors.uniform(CS1, CH1, c_load=-1e-15)
+
+
+def test_loop_that_overflows_fails():
+    modulator = Modulator(ota=Ota(gbw=1e9, noise_density=1e305))
+    with pytest.raises(ModelError, match="not finite"), np.errstate(over="ignore", invalid="ignore"):
+        simulate(modulator, [0.5], 10.75e6, 64, seed=1)

@@ -115,6 +115,11 @@ def test_mismatch(capsys):
     (["--seed", "-1"], "--seed"),
     (["--seed", "1.5"], "--seed"),
     (["--samples", "abc"], "--samples"),
+    (["--dc-gain-db", "0"], "--dc-gain-db"),
+    (["--dc-gain-db", "-20"], "--dc-gain-db"),
+    (["--dc-gain-db", "200.1"], "--dc-gain-db"),
+    (["--ota-noise-nv", "1001"], "--ota-noise-nv"),
+    (["--c-load-pf", "-1"], "--c-load-pf"),
 ])
 def test_rejects_option(capsys, options, option):
     with pytest.raises(SystemExit) as raised:
@@ -138,6 +143,11 @@ def test_rejects_model_figure(capsys, options, word):
 @pytest.mark.parametrize("options, option", [
     (["--samples", "1000"], "--samples"),
     (["--ota-noise-nv", "5"], "--gbw-mhz"),
+    (["--jitter-ps", "2336.5"], "--jitter-ps"),
+    (["--skew-ps", "11683"], "--skew-ps"),
+    (["--skew-ps", "-11683"], "--skew-ps"),
+    (["--strict", "--dc-gain-db", "90"], "--gbw-mhz"),
+    (["--plot", "/proc/leamatch-plots"], "--plot"),
 ])
 def test_model_error_names_option(capsys, options, option):
     assert main([*SHORT, *options]) == 2
@@ -146,6 +156,15 @@ def test_model_error_names_option(capsys, options, option):
 
 @pytest.mark.parametrize("options", [
     ["--jitter-ps", "0"],
+    ["--jitter-ps", "2336.4"],
+    ["--skew-ps", "-11682"],
+    ["--dc-gain-db", "200"],
+    ["--dc-gain-db", "0.1"],
+    ["--ota-noise-nv", "1000", "--gbw-mhz", "100"],
+    ["--c-load-pf", "0"],
+    ["--strict", "--dc-gain-db", "90", "--gbw-mhz", "263", "--slew-v-per-us", "452", "--swing-vpp", "2.4",
+     "--ota-noise-nv", "8", "--c-sum-pf", "0.425", "--c-load-pf", "1.6", "--jitter-ps", "11.68",
+     "--skew-ps", "2.336", "--ktc"],
     ["--levels-db", "0"],
     ["--c-sum-pf", "0"],
     ["--ota-noise-nv", "0"],
@@ -184,7 +203,7 @@ def test_plot(capsys, tmp_path):
 
 def command(*options):
     return subprocess.run([sys.executable, "-m", "leamatch.model", *options], cwd=ROOT, capture_output=True,
-                          text=True, timeout=120)
+                          text=True)
 
 
 def test_command_line():

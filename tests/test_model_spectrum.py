@@ -127,3 +127,17 @@ def test_peak(levels, sndr, expected):
 def test_peak_rejects(levels, sndr):
     with pytest.raises(ModelError):
         peak(levels, sndr)
+
+
+def test_short_record_counts_the_noise_under_the_tone():
+    # 4096 samples leave 19 bins in the band, 9 of them under the tone
+    samples = 4096
+    signal = tone_bin(samples)
+    time = np.arange(samples)
+    sigma = math.sqrt(AMPLITUDE ** 2 / 2 / 1e6 * SAMPLE_RATE / (2 * 200e3))
+    readings = []
+    for seed in range(40):
+        rng = np.random.default_rng(seed)
+        record = AMPLITUDE * np.sin(2 * math.pi * signal * time / samples) + sigma * rng.standard_normal(samples)
+        readings.append(10 ** (-measure(record, signal).sndr_db[0] / 10))
+    assert -10 * math.log10(np.mean(readings)) == pytest.approx(60, abs=0.3)

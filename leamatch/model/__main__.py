@@ -44,6 +44,20 @@ def whole(text):
     return value
 
 
+def gain_db(text):
+    value = number(text)
+    if not 0 < value <= 200:
+        raise argparse.ArgumentTypeError(f"must lie above 0 dB and at most 200 dB, got {text}")
+    return value
+
+
+def noise_nv(text):
+    value = not_negative(text)
+    if value > 1000:
+        raise argparse.ArgumentTypeError(f"must be at most 1000 nV/sqrt(Hz), got {text}")
+    return value
+
+
 def level(text):
     value = number(text)
     if value > 0:
@@ -57,26 +71,32 @@ def parser():
         description="Peak SNDR and mirror rejection of the bandpass modulator over input level. "
                     "Every figure left out is ideal.")
     ota = options.add_argument_group("OTA")
-    ota.add_argument("--dc-gain-db", type=number, help="DC gain")
+    ota.add_argument("--dc-gain-db", type=gain_db, help="DC gain, above 0 dB and at most 200 dB")
     ota.add_argument("--gbw-mhz", type=positive, help="gain-bandwidth product")
     ota.add_argument("--slew-v-per-us", type=positive, help="slew rate of the differential output")
     ota.add_argument("--swing-vpp", type=positive, help="linear range of the differential output")
-    ota.add_argument("--ota-noise-nv", type=not_negative,
-                     help="input-referred differential noise density in nV/sqrt(Hz); needs --gbw-mhz")
+    ota.add_argument("--ota-noise-nv", type=noise_nv,
+                     help="input-referred differential noise density in nV/sqrt(Hz), at most 1000; "
+                          "needs --gbw-mhz")
     caps = options.add_argument_group(
         "capacitors", "one value for all four, or four: path A half p, A n, B p, B n")
     for name, value in (("cs1", CS1), ("ch1", CH1), ("cs2", CS2), ("ch2", CH2)):
         caps.add_argument(f"--{name}-pf", type=positive, nargs="+", metavar="PF",
                           help=f"default {value * 1e12:g}")
-    caps.add_argument("--c-sum-pf", type=not_negative, default=0.0,
-                      help="parasitic capacitance on each summing node")
+    caps.add_argument("--c-sum-pf", type=not_negative,
+                      help="parasitic capacitance on each summing node, default 0")
+    caps.add_argument("--c-load-pf", type=not_negative,
+                      help="load on each output; with it the OTA settles its whole output move after charge "
+                           "sharing, without it only the dumped charge (the reference paper's model)")
     caps.add_argument("--mismatch", action="store_true",
                       help="draw every capacitor from the kit's mismatch model with --seed")
     noise = options.add_argument_group("noise and clock")
     noise.add_argument("--ktc", action="store_true", help="kT/C noise of the sampling capacitors")
     noise.add_argument("--temperature-k", type=positive, default=TEMPERATURE)
-    noise.add_argument("--jitter-ps", type=not_negative, default=0.0, help="rms jitter of every sampling edge")
-    noise.add_argument("--skew-ps", type=number, default=0.0, help="path B's sampling edges late by this")
+    noise.add_argument("--jitter-ps", type=not_negative,
+                       help=f"rms jitter of every sampling edge, below a tenth of T ({PERIOD * 1e11:.0f} ps)")
+    noise.add_argument("--skew-ps", type=number,
+                       help=f"path B's sampling edges late by this, within half of T ({PERIOD * 5e11:.0f} ps)")
     run = options.add_argument_group("run")
     run.add_argument("--seed", type=whole, default=SEED)
     run.add_argument("--samples", type=whole, default=SAMPLES, help="a power of two")
@@ -85,6 +105,8 @@ def parser():
     run.add_argument("--levels-db", type=level, nargs="+", metavar="DB",
                      help="input levels of the search, dB of the DAC reference")
     run.add_argument("--plot", type=Path, metavar="DIR", help="write the spectrum and SNDR against level here")
+    run.add_argument("--strict", action="store_true",
+                     help="fail unless every figure of the OTA, the noise and the clock is given")
     return options
 
 
@@ -98,23 +120,39 @@ def capacitors(values, default, name):
     raise ModelError(f"--{name}-pf takes one value or four, got {len(values)}")
 
 
+STRICT = ("dc_gain_db", "gbw_mhz", "slew_v_per_us", "swing_vpp", "ota_noise_nv", "c_sum_pf", "c_load_pf",
+          "jitter_ps", "skew_ps")
+
+
 def modulator_of(arguments):
+    if arguments.strict:
+        missing = [f"--{name.replace('_', '-')}" for name in STRICT if getattr(arguments, name) is None]
+        missing += [] if arguments.ktc else ["--ktc"]
+        if missing:
+            raise ModelError(f"--strict needs every figure; missing {' '.join(missing)}")
     if arguments.ota_noise_nv and arguments.gbw_mhz is None:
         raise ModelError("--ota-noise-nv needs --gbw-mhz, which sets the bandwidth the noise is sampled over")
+    jitter = (arguments.jitter_ps or 0.0) * 1e-12
+    skew = (arguments.skew_ps or 0.0) * 1e-12
+    if jitter >= PERIOD / 10:
+        raise ModelError(f"--jitter-ps must be below a tenth of T, {PERIOD * 1e11:.1f} ps")
+    if abs(skew) >= PERIOD / 2:
+        raise ModelError(f"--skew-ps must lie within half of T, {PERIOD * 5e11:.1f} ps")
     ota = Ota(
         dc_gain=math.inf if arguments.dc_gain_db is None else 10 ** (arguments.dc_gain_db / 20),
         gbw=math.inf if arguments.gbw_mhz is None else arguments.gbw_mhz * 1e6,
         slew_rate=math.inf if arguments.slew_v_per_us is None else arguments.slew_v_per_us * 1e6,
         swing=math.inf if arguments.swing_vpp is None else arguments.swing_vpp,
         noise_density=(arguments.ota_noise_nv or 0.0) * 1e-9)
-    c_sum = arguments.c_sum_pf * 1e-12
+    c_sum = (arguments.c_sum_pf or 0.0) * 1e-12
+    c_load = None if arguments.c_load_pf is None else arguments.c_load_pf * 1e-12
     modulator = Modulator(
         resonator_1=Capacitors(capacitors(arguments.cs1_pf, CS1, "cs1"),
-                               capacitors(arguments.ch1_pf, CH1, "ch1"), c_sum),
+                               capacitors(arguments.ch1_pf, CH1, "ch1"), c_sum, c_load),
         resonator_2=Capacitors(capacitors(arguments.cs2_pf, CS2, "cs2"),
-                               capacitors(arguments.ch2_pf, CH2, "ch2"), c_sum),
+                               capacitors(arguments.ch2_pf, CH2, "ch2"), c_sum, c_load),
         ota=ota,
-        clock=Clock(jitter=arguments.jitter_ps * 1e-12, skew=arguments.skew_ps * 1e-12),
+        clock=Clock(jitter=jitter, skew=skew),
         ktc=arguments.ktc,
         temperature=arguments.temperature_k)
     if arguments.mismatch:
@@ -160,14 +198,24 @@ def run(argv=None):
 def main(argv=None):
     try:
         search, modulator, arguments = run(argv)
+        if arguments.plot:
+            arguments.plot.mkdir(parents=True, exist_ok=True)
     except ModelError as error:
         print(f"python -m leamatch.model: error: {error}", file=sys.stderr)
+        return 2
+    except OSError as error:
+        print(f"python -m leamatch.model: error: --plot: {error}", file=sys.stderr)
         return 2
     for name, value in figures(search, modulator, arguments):
         print(f"{name} = {value}")
     if arguments.plot:
         from leamatch.model.plot import plot
-        for path in plot(search, arguments.plot):
+        try:
+            written = plot(search, arguments.plot)
+        except OSError as error:
+            print(f"python -m leamatch.model: error: --plot: {error}", file=sys.stderr)
+            return 2
+        for path in written:
             print(f"plot = {path}")
     return 0
 

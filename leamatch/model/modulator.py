@@ -67,21 +67,25 @@ def _four(name, values):
 
 @dataclass(frozen=True)
 class Capacitors:
-    """Cs and Ch of one resonator, in farads, each as (path A half p, A n, B p, B n)."""
+    """Cs and Ch of one resonator, in farads, each as (path A half p, A n, B p, B n). c_sum is the parasitic
+    on each summing node and c_load the load on each output; without c_load only the dumped charge settles."""
 
     cs: tuple
     ch: tuple
     c_sum: float = 0.0
+    c_load: float = None
 
     def __post_init__(self):
         object.__setattr__(self, "cs", _four("cs", self.cs))
         object.__setattr__(self, "ch", _four("ch", self.ch))
         if not self.c_sum >= 0 or not math.isfinite(self.c_sum):
             raise ModelError(f"c_sum must be zero or positive, got {self.c_sum}")
+        if self.c_load is not None and (not self.c_load >= 0 or not math.isfinite(self.c_load)):
+            raise ModelError(f"c_load must be zero or positive, got {self.c_load}")
 
     @classmethod
-    def uniform(cls, cs, ch, c_sum=0.0):
-        return cls((cs,) * 4, (ch,) * 4, c_sum)
+    def uniform(cls, cs, ch, c_sum=0.0, c_load=None):
+        return cls((cs,) * 4, (ch,) * 4, c_sum, c_load)
 
     def feedback(self, phase):
         """Hold capacitors in the feedback of half p and half n during one phase."""
@@ -103,6 +107,19 @@ class Capacitors:
     def noise_gain(self, phase):
         """1 / beta of one phase: (Ch + Cs + c_sum) / Ch."""
         return 1 + self.coefficient(phase) + self.parasitic(phase)
+
+    def charge_sharing(self, phase):
+        """Share of the held move and of the dumped charge that reaches the output at the start of a phase,
+        before the OTA acts. The output moves from its last value towards the held value by the first, and
+        against the dumped charge by the second."""
+        path = PATH_OF_PHASE[phase]
+        held, kick = [], []
+        for cs, ch in zip(self.cs[2 * path:2 * path + 2], self.feedback(phase)):
+            summing = cs + self.c_sum
+            determinant = self.c_load * ch + self.c_load * summing + ch * summing
+            held.append(ch * summing / determinant)
+            kick.append(ch * ch / determinant)
+        return 0.5 * sum(held), 0.5 * sum(kick)
 
     def path_ratio(self, path):
         cs = self.cs[2 * path:2 * path + 2]
@@ -242,6 +259,8 @@ class Stage:
         self.tau = [g / (2 * math.pi * ota.gbw) for g in self.noise_gain]
         self.slew_rate = ota.slew_rate
         self.settle_time = settle_time
+        self.sharing = None if capacitors.c_load is None else [capacitors.charge_sharing(phase)
+                                                                for phase in range(4)]
         self.limit = ota.swing / 2
         self.output = [np.zeros(shape), np.zeros(shape)]
         self.summing = [np.zeros(shape), np.zeros(shape)]
@@ -259,9 +278,15 @@ class Stage:
         if self.inverse_gain:
             held = held * self.closed[phase]
             charge = charge * self.closed[phase]
-        if self.tau[phase] > 0 or not math.isinf(self.slew_rate):
-            charge = settle(charge, self.tau[phase], self.slew_rate, self.settle_time)
-        output = held + charge
+        if self.tau[phase] == 0 and math.isinf(self.slew_rate):
+            output = held + charge
+        elif self.sharing is None:
+            output = held + settle(charge, self.tau[phase], self.slew_rate, self.settle_time)
+        else:
+            # the OTA moves the output from where charge sharing leaves it
+            share_held, share_kick = self.sharing[phase]
+            start = last + share_held * (held - last) - share_kick * charge
+            output = start + settle(held + charge - start, self.tau[phase], self.slew_rate, self.settle_time)
         if not math.isinf(self.limit):
             output = np.clip(output, -self.limit, self.limit)
 
@@ -363,6 +388,8 @@ def run_loop(modulator, inputs, seed, quantizer=one_bit):
         bit = quantizer(n, output_2[n])
         bits[n] = bit
         bit_last, bit_before = bit, bit_last
+    if not (np.all(np.isfinite(output_1)) and np.all(np.isfinite(output_2))):
+        raise ModelError("a resonator output is not finite; a figure is far out of range")
     return Trace(bits.T, output_1.T, output_2.T)
 
 

@@ -80,7 +80,9 @@ def measure(samples_in_rows, signal, band=Band()):
     in_band = power[:, low:high + 1].sum(axis=-1)
     tone = power[:, signal - LOBE:signal + LOBE + 1].sum(axis=-1)
     mirror = power[:, image - LOBE:image + LOBE + 1].sum(axis=-1)
-    noise = in_band - tone
+    # the noise under the tone's bins is taken as that of the rest of the band
+    bins = high - low + 1
+    noise = (in_band - tone) * bins / (bins - 2 * LOBE - 1)
     if np.any(tone <= 0):
         raise ModelError("no signal power in the tone's bins")
     with np.errstate(divide="ignore"):
