@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan for the resonator, its OTA and its CMFB had a design review before any cell was drawn, and the plan was changed as each finding required. The table below restates the findings of *Design review of the plan* in our own words. Findings 9 to 11 come from its section "Change after the review: a gain-boosted OTA", which covers the move to a gain-boosted folded cascode. Findings 12 to 16 come from its section "Review of the second turn's changes" and stand in the last section below. Every fix now stands in the plan (*leamatch architecture*). Only the capacitor arrays are built so far, so each test or run that covers findings 1 to 15 is still planned.
+The plan for the resonator, its OTA and its CMFB had a design review before any cell was drawn, and the plan was changed as each finding required. The table below restates the findings of *Design review of the plan* in our own words. Findings 9 to 11 come from its section "Change after the review: a gain-boosted OTA", which covers the move to a gain-boosted folded cascode. Findings 12 to 16 come from its section "Review of the second turn's changes" and stand in the last section below. Every fix now stands in the plan (*leamatch architecture*). Only the capacitor arrays and the behavioural model are built so far. The model's tests and report cover findings 1, 2 and 14 in part, and every other test or run that covers findings 1 to 15 is still planned.
 
 None of findings 1 to 11 is tied directly to the arrays. Finding 8 reads the extraction of ``cap_array_r4``, but the run that covers it is the sndr bench.
 
@@ -194,3 +194,64 @@ The plan then took in the four cases above, and the first arrays as built (26,15
      - low
      - The dummies are 2.00 um across the ring. The generator's request check holds MIM.f for units and dummies and the 2.0 to 30 um sides that the kit's generator draws, and the Magic runner fails on the kit generator's own complaint lines. No read-out is claimed for edge units against inner ones.
      - The request tests in ``tests/test_capacitor_array.py`` with a case just past each limit on both sides (2.0 and 30 um sides, the TopVia2 landing, MIM.f of the corner dummy with a kit whose MIM.f is 4.005 um2), the runner tests in ``tests/test_magic.py`` on the kit generator's four complaints, the ring tests on the built GDS (a missing dummy and a dummy cut off vss fail), and drc, lvs and pex of ``cap_array_min_unit`` and ``cap_array_max_unit`` in every sign-off run.
+
+Review of the behavioural model
+-------------------------------
+
+The behavioural model (*The behavioural model*) had one review when it was first built, by a reviewer given the plan, the reference paper and the model's requirements. It worked by reading, hand calculation and small numpy runs, and found no fault in the loop's sign and index, the paths, the finite-gain and Cp equations, the noise sources or the estimator's bins. Its nine findings were taken as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - M1
+     - Settling acted on the dumped charge alone, as in the reference paper, while the shared output moves from the other path's value every phase. At 40 V/us the model lost nothing where a whole-move model lost 10 dB, so a slow OTA could pass the sndr row.
+     - medium
+     - A load capacitance per output: the OTA then moves its output from where charge sharing leaves it (30 % of the held move, and a kick of 80 % against the dumped charge) to the final value. The paper's model stays for comparison when no load is given, and ``--strict`` makes the load required.
+     - ``test_charge_sharing_against_network``, ``test_load_settles_the_whole_move`` and ``test_load_with_ideal_ota_changes_nothing``; the report's rows with C_L 1.6 pF.
+   * - M2
+     - The report said the charge steps stay below 0.4 V, but resonator 2's reach 0.53 V and slew briefly.
+     - low
+     - The text now gives the whole move and its slewing time.
+     - The report's text.
+   * - M3
+     - The noise under the tone's nine bins was dropped, so a 60 dB SNR read 63.3 dB at 4096 samples and 60.6 dB at 2^14.
+     - low
+     - The rest of the band's noise is scaled by the band's bins over the bins outside the tone.
+     - ``test_short_record_counts_the_noise_under_the_tone``.
+   * - M4
+     - The greatest SNDR of a jagged curve reads about 0.25 dB above the peak of the curve averaged over seeds, and the scatter is 0.56 dB rms, not 0.4 dB.
+     - low
+     - Stated in the model's document. The pick stays the greatest, because the sndr row is a peak figure.
+     - The report's text.
+   * - M5
+     - The cost of the 30-seed rows paired only seeds 1 to 8, because the ideal run had eight seeds.
+     - low
+     - The ideal run takes the 30 seeds.
+     - ``test_table_aggregates_seeds``.
+   * - M6
+     - The command line took a DC gain at or below 0 dB, an overflowing gain, skew or jitter of more than a period, an overflowing noise density and an unwritable plot folder, and a figure left out was silently ideal.
+     - low to medium
+     - Ranges for gain, jitter, skew and noise, a failure on a non-finite output, the plot folder made before the run, and ``--strict``.
+     - The command-line tests in ``tests/test_model_cli.py`` with a case on each side of each range, and ``test_loop_that_overflows_fails``.
+   * - M7
+     - The document credited the slewing time to the paper, whose copy writes it with a logarithm.
+     - low
+     - The document says where the model departs from the paper's copy.
+     - The model's document.
+   * - M8
+     - The row named for the paper's Table 1 left out its mismatch and noise bounds.
+     - low
+     - The row carries a fixed 0.1 % A/B error of F1, and its name says that the OTA noise is left out, because the copy does not say what its -90 dB is referred to.
+     - The report's row.
+   * - M9
+     - The document said the finite-gain poles stay at fs/4, but Cp moves them by a few hundred hertz.
+     - cosmetic
+     - The document says so.
+     - The model's document.
+

@@ -23,7 +23,6 @@ def test_table_aggregates_seeds(tmp_path, monkeypatch):
     ideal = report.Case("ideal", SHORT, (1, 2))
     noisy = report.Case("jitter", SHORT + ("--jitter-ps", "200"), (1, 2, 3))
     monkeypatch.setattr(report, "CASES", (ideal, noisy))
-    monkeypatch.setattr(report, "SEEDS", (1, 2))
     output = tmp_path / "figures.rst"
     assert report.main([str(output), "--jobs", "2"]) == 0
 
@@ -41,7 +40,6 @@ def test_table_aggregates_seeds(tmp_path, monkeypatch):
 
 def test_bad_case_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(report, "CASES", (report.Case("ideal", SHORT + ("--samples", "1000"), (1,)),))
-    monkeypatch.setattr(report, "SEEDS", (1,))
     assert report.main([str(tmp_path / "figures.rst"), "--jobs", "1"]) == 2
     assert "power of two" in capsys.readouterr().err
     assert not (tmp_path / "figures.rst").exists()

@@ -17,40 +17,47 @@ from leamatch.model.__main__ import figures, run
 from leamatch.model.modulator import CH1, CS1, PERIOD, ModelError, least
 
 OUTPUT = Path(__file__).resolve().parents[2] / "doc" / "model_figures.rst"
-SEEDS = tuple(range(1, 9))
-MISMATCH_SEEDS = tuple(range(1, 31))
+SEEDS = tuple(range(1, 31))
+FEW_SEEDS = tuple(range(1, 9))
 
 # plan figures at the slow corner: beta 0.73 on resonator 1 sets the summing-node capacitance
 BETA = 0.73
 C_SUM_PF = round((CH1 / BETA - CH1 - CS1) * 1e12, 3)
 SLOW = ["--gbw-mhz", "263", "--slew-v-per-us", "452", "--c-sum-pf", f"{C_SUM_PF}"]
+# the plan's load on each output, switches and shield included
+LOAD = ["--c-load-pf", "1.6", "--c-sum-pf", f"{C_SUM_PF}"]
 JITTER_PS = f"{0.0005 * PERIOD * 1e12:.2f}"
 SKEW_TOTAL_PS = f"{0.0001 * PERIOD * 1e12:.3f}"
 PAPER_BOUND_PS = f"{0.001 * PERIOD * 1e12:.2f}"
 # path A's Cs of resonator 1 up and path B's down by half of 0.13 %
 F1_ERROR = ["--cs1-pf", "0.500325", "0.500325", "0.499675", "0.499675"]
-BUDGET = (["--dc-gain-db", "90"] + SLOW + ["--swing-vpp", "2.4", "--ktc", "--ota-noise-nv", "8",
-          "--jitter-ps", JITTER_PS, "--skew-ps", SKEW_TOTAL_PS, "--mismatch"])
+BUDGET = (["--dc-gain-db", "90"] + SLOW + ["--c-load-pf", "1.6", "--swing-vpp", "2.4", "--ktc",
+          "--ota-noise-nv", "8", "--jitter-ps", JITTER_PS, "--skew-ps", SKEW_TOTAL_PS, "--mismatch"])
 PAPER = ["--dc-gain-db", "90", "--gbw-mhz", "220", "--slew-v-per-us", "280", "--c-sum-pf", "0.288",
-         "--swing-vpp", "2.4", "--ktc", "--jitter-ps", PAPER_BOUND_PS, "--skew-ps", PAPER_BOUND_PS]
+         "--swing-vpp", "2.4", "--ktc", "--jitter-ps", PAPER_BOUND_PS, "--skew-ps", PAPER_BOUND_PS,
+         "--cs1-pf", "0.50025", "0.50025", "0.49975", "0.49975"]
 
 
 @dataclass(frozen=True)
 class Case:
     name: str
     arguments: tuple
-    seeds: tuple = SEEDS
+    seeds: tuple = FEW_SEEDS
 
 
 CASES = (
-    Case("ideal", ()),
+    Case("ideal", (), SEEDS),
     Case("DC gain 66 dB (the row's limit)", ("--dc-gain-db", "66")),
     Case("DC gain 90 dB (plan, slow corner)", ("--dc-gain-db", "90")),
     Case("GBW 263 MHz, 452 V/us, beta 0.73 (plan, slow)", tuple(SLOW)),
     Case("GBW 220 MHz, 280 V/us, Cin 0.288 pF (paper)",
          ("--gbw-mhz", "220", "--slew-v-per-us", "280", "--c-sum-pf", "0.288")),
+    Case("the same, C_L 1.6 pF (whole output move)", tuple(SLOW + ["--c-load-pf", "1.6"])),
     Case("slew rate 15 V/us, GBW 263 MHz", ("--gbw-mhz", "263", "--slew-v-per-us", "15")),
     Case("GBW 8 MHz", ("--gbw-mhz", "8")),
+    Case("slew rate 60 V/us, GBW 263 MHz, C_L 1.6 pF",
+         tuple(["--gbw-mhz", "263", "--slew-v-per-us", "60"] + LOAD)),
+    Case("GBW 30 MHz, C_L 1.6 pF", tuple(["--gbw-mhz", "30"] + LOAD)),
     Case("swing 2.4 Vpp (the row's limit)", ("--swing-vpp", "2.4")),
     Case("swing 1.6 Vpp", ("--swing-vpp", "1.6")),
     Case("kT/C at 300 K", ("--ktc",)),
@@ -64,9 +71,9 @@ CASES = (
     Case("F1 A/B error 0.13 %", tuple(F1_ERROR)),
     Case("F1 A/B error 0.13 % and skew +4.7 ps", tuple(F1_ERROR + ["--skew-ps", "4.7"])),
     Case("F1 A/B error 0.13 % and skew -4.7 ps", tuple(F1_ERROR + ["--skew-ps", "-4.7"])),
-    Case("capacitor mismatch, kit's model", ("--mismatch",), MISMATCH_SEEDS),
-    Case("all at the plan's values", tuple(BUDGET), MISMATCH_SEEDS),
-    Case("paper's Table 1 values", tuple(PAPER)),
+    Case("capacitor mismatch, kit's model", ("--mismatch",), SEEDS),
+    Case("all at the plan's values", tuple(BUDGET), SEEDS),
+    Case("paper's Table 1 bounds, OTA noise left out", tuple(PAPER)),
 )
 
 
@@ -106,7 +113,7 @@ def main(argv=None):
         return 2
     by_job = dict(zip(((case, seed) for case in CASES for seed in case.seeds), results))
 
-    ideal = {seed: float(by_job[(CASES[0], seed)]["sndr_peak_db"]) for seed in SEEDS}
+    ideal = {seed: float(by_job[(CASES[0], seed)]["sndr_peak_db"]) for seed in CASES[0].seeds}
     rows = []
     for case in CASES:
         sndr = [float(by_job[(case, seed)]["sndr_peak_db"]) for seed in case.seeds]
