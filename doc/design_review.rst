@@ -215,7 +215,7 @@ The behavioural model (*The behavioural model*) had one review when it was first
      - A load capacitance per output: the OTA then moves its output from where charge sharing leaves it (30 % of the held move, and a kick of 80 % against the dumped charge) to the final value. The paper's model stays for comparison when no load is given, and ``--strict`` makes the load required.
      - ``test_charge_sharing_against_network``, ``test_load_settles_the_whole_move`` and ``test_load_with_ideal_ota_changes_nothing``; the report's rows with C_L 1.6 pF.
    * - M2
-     - The report said the charge steps stay below 0.4 V, but resonator 2's reach 0.53 V and slew briefly.
+     - The report said the charge steps stay below 0.4 V, but resonator 2's reach 0.53 V and slew for a short time.
      - low
      - The text now gives the whole move and its slewing time.
      - The report's text.
