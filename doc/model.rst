@@ -108,7 +108,7 @@ Running it
        --c-load-pf 1.6 --swing-vpp 2.4 --ktc --ota-noise-nv 8 --jitter-ps 11.68 --skew-ps 2.336 \
        --mismatch --seed 1
 
-prints ``name = value`` lines: ``sndr_peak_db``, ``peak_level_db``, ``peak_amplitude_v``, ``image_rejection_db``, the peak output and largest step of resonator 1, F of each path of both resonators, ``ab_ratio_error_pct`` (the worse resonator), the jitter and skew in percent of T, the seed and the record length. ``--plot DIR`` writes the output spectrum at the peak and the SNDR against input level. A figure left out is ideal, and ``--strict`` makes every figure of the OTA, the noise and the clock required, which is how a bench calls the model. A figure that is negative where it cannot be, out of its range (a DC gain above 0 dB and up to 200 dB, jitter below a tenth of T, skew within half of T, noise up to 1000 nV/sqrt(Hz)), not a number, or given without a value stops the run with a message that names the option. One peak search of the default 53 levels took 2.3 s on one core with every figure ideal, and 7.6 s with every non-ideality on (the command above), Python's start included.
+prints ``name = value`` lines: ``sndr_peak_db``, ``peak_level_db``, ``peak_amplitude_v``, ``image_rejection_db``, the peak output and largest step of resonator 1, F of each path of both resonators, ``ab_ratio_error_pct`` (the worse resonator), the jitter and skew in percent of T, the seed and the record length. ``--plot DIR`` writes the output spectrum at the peak and the SNDR against input level. A figure left out is ideal, and ``--strict`` makes every figure of the OTA, the noise and the clock required, which is how a bench calls the model. A figure that is negative where it cannot be, out of its range (a DC gain above 0 dB and up to 200 dB, jitter below a tenth of T, skew within half of T, noise up to 1000 nV/sqrt(Hz), and a tone offset that keeps the tone's bins 4 bins inside the band and clear of its mirror's), not a number, or given without a value stops the run with a message that names the option. One peak search of the default 53 levels took 2.3 s on one core with every figure ideal, and 7.6 s with every non-ideality on (the command above), Python's start included.
 
 Figures
 -------

@@ -148,6 +148,10 @@ def test_rejects_model_figure(capsys, options, word):
     (["--skew-ps", "-11683"], "--skew-ps"),
     (["--strict", "--dc-gain-db", "90"], "--gbw-mhz"),
     (["--plot", "/proc/leamatch-plots"], "--plot"),
+    (["--samples", "65536", "--tone-offset-khz", "0"], "--tone-offset-khz"),
+    (["--samples", "65536", "--tone-offset-khz", "2.6"], "--tone-offset-khz"),
+    (["--samples", "65536", "--tone-offset-khz", "98"], "--tone-offset-khz"),
+    (["--samples", "65536", "--tone-offset-khz", "-98"], "--tone-offset-khz"),
 ])
 def test_model_error_names_option(capsys, options, option):
     assert main([*SHORT, *options]) == 2
@@ -157,6 +161,9 @@ def test_model_error_names_option(capsys, options, option):
 @pytest.mark.parametrize("options", [
     ["--jitter-ps", "0"],
     ["--jitter-ps", "2336.4"],
+    ["--samples", "65536", "--levels-db", "-3", "--tone-offset-khz", "3.3"],
+    ["--samples", "65536", "--levels-db", "-3", "--tone-offset-khz", "97"],
+    ["--samples", "65536", "--levels-db", "-3", "--tone-offset-khz", "-97"],
     ["--skew-ps", "-11682"],
     ["--dc-gain-db", "200"],
     ["--dc-gain-db", "0.1"],

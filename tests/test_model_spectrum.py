@@ -141,3 +141,11 @@ def test_short_record_counts_the_noise_under_the_tone():
         record = AMPLITUDE * np.sin(2 * math.pi * signal * time / samples) + sigma * rng.standard_normal(samples)
         readings.append(10 ** (-measure(record, signal).sndr_db[0] / 10))
     assert -10 * math.log10(np.mean(readings)) == pytest.approx(60, abs=0.3)
+
+
+@pytest.mark.parametrize("levels", [[], [-3.0, math.nan], [-3.0, 0.5], [[-3.0]]])
+def test_peak_search_rejects_levels(levels):
+    from leamatch.model.modulator import Modulator
+    from leamatch.model.search import peak_search
+    with pytest.raises(ModelError):
+        peak_search(Modulator(), levels, samples=1024)

@@ -8,6 +8,7 @@ from pathlib import Path
 from leamatch.model.modulator import (CH1, CH2, CS1, CS2, PERIOD, TEMPERATURE, Capacitors, Clock, ModelError,
                                       Modulator, Ota)
 from leamatch.model.search import LEVELS_DB, SAMPLES, SEED, TONE_OFFSET, peak_search
+from leamatch.model.spectrum import check_tone, tone_bin
 
 
 def number(text):
@@ -188,7 +189,13 @@ def run(argv=None):
     samples = arguments.samples
     if samples < 16 or samples & (samples - 1):
         raise ModelError(f"--samples must be a power of two of at least 16, got {samples}")
+    try:
+        check_tone(samples, tone_bin(samples, arguments.tone_offset_khz * 1e3))
+    except ModelError as error:
+        raise ModelError(f"--tone-offset-khz: {error}") from None
     modulator = modulator_of(arguments)
+    if arguments.plot:
+        arguments.plot.mkdir(parents=True, exist_ok=True)
     levels = LEVELS_DB if arguments.levels_db is None else arguments.levels_db
     search = peak_search(modulator, levels, arguments.samples, arguments.seed,
                          arguments.tone_offset_khz * 1e3)
@@ -198,8 +205,6 @@ def run(argv=None):
 def main(argv=None):
     try:
         search, modulator, arguments = run(argv)
-        if arguments.plot:
-            arguments.plot.mkdir(parents=True, exist_ok=True)
     except ModelError as error:
         print(f"python -m leamatch.model: error: {error}", file=sys.stderr)
         return 2

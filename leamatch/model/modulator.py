@@ -31,7 +31,6 @@ SETTLE_TIME = PERIOD - NON_OVERLAP - EARLY_LEAD
 OVERSAMPLING = SAMPLE_RATE / (2 * BANDWIDTH)
 
 # phase n % 4 of the block: pax, pbx, paix, pbix
-PHASES = ("pax", "pbx", "paix", "pbix")
 PATH_OF_PHASE = (0, 1, 0, 1)
 CROSSED_IN_PHASE = (False, False, True, True)
 

@@ -65,10 +65,8 @@ def power_spectrum(samples_in_rows):
     return np.abs(np.fft.rfft(data * window, axis=-1)) ** 2
 
 
-def measure(samples_in_rows, signal, band=Band()):
-    """SNDR over the band and mirror level for a tone in bin `signal`. Rows are independent records."""
-    power = power_spectrum(samples_in_rows)
-    samples = np.atleast_2d(samples_in_rows).shape[-1]
+def check_tone(samples, signal, band=Band()):
+    """Fail unless the tone's bins and its mirror's lie apart and inside the band."""
     low, high = band.bins(samples)
     image = image_bin(samples, signal, band)
     if not low + LOBE <= signal <= high - LOBE:
@@ -76,6 +74,15 @@ def measure(samples_in_rows, signal, band=Band()):
     if abs(signal - image) <= 2 * LOBE:
         raise ModelError(f"tone bin {signal} is within {2 * LOBE} bins of its mirror {image}; "
                          "move the tone off the band centre")
+
+
+def measure(samples_in_rows, signal, band=Band()):
+    """SNDR over the band and mirror level for a tone in bin `signal`. Rows are independent records."""
+    power = power_spectrum(samples_in_rows)
+    samples = np.atleast_2d(samples_in_rows).shape[-1]
+    check_tone(samples, signal, band)
+    low, high = band.bins(samples)
+    image = image_bin(samples, signal, band)
 
     in_band = power[:, low:high + 1].sum(axis=-1)
     tone = power[:, signal - LOBE:signal + LOBE + 1].sum(axis=-1)
