@@ -4,14 +4,15 @@ SHELL := /bin/bash
 
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-CELLS := cap_array_r5 cap_array_r4 cap_array_min_unit cap_array_max_unit
+CELLS := cap_array_r5 cap_array_r4 cap_array_min_unit cap_array_max_unit \
+	input_pair cascode_mirror cascode_mirror_p ring_substrate ring_nwell
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .DELETE_ON_ERROR:
-.PHONY: all venv layout netlist views extracted unit signoff test model-report clean
+.PHONY: all venv layout netlist views extracted unit check-layout signoff test model-report clean
 
 all: signoff
 
@@ -41,17 +42,24 @@ netlist: $(NETLISTS)
 
 views: layout netlist
 
-# signoff's own extraction, the netlist that characterisation reads
+# signoff's own extraction, the netlist that characterisation reads; the rings hold no device,
+# which signoff's match refuses, so they are left out
+EXTRACTED := $(filter-out ring_%,$(CELLS))
+
 extracted: views
-	signoff extract signoff/leamatch.toml $(CELLS)
+	signoff extract signoff/leamatch.toml $(EXTRACTED)
 
 unit: extracted
 	$(PYTHON) -m pytest -q
 
+# finger patterns, centroids, rings and substrate ties read back from the MOS cells' GDS
+check-layout: layout
+	$(PYTHON) -m leamatch.checks.mos_layout
+
 signoff: views
 	signoff run signoff/leamatch.toml
 
-test: unit signoff
+test: unit check-layout signoff
 
 # cost of each non-ideality in the behavioural model, the table that doc/model.rst includes
 model-report: venv

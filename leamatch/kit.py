@@ -57,8 +57,31 @@ class Kit:
     topmetal2_width_min: float = 2.00    # TM2.a
     topmetal2_space_min: float = 2.00    # TM2.b
 
-    # latch-up: NMOS to substrate tie
+    # latch-up: NMOS to a substrate tie, PMOS to an n-well tie
     substrate_tie_distance_max: float = 20.0   # LU.b
+    nwell_tie_distance_max: float = 20.0       # LU.a
+
+    # 3.3 V devices
+    hv_nmos_length_min: float = 0.45     # Gat.a3
+    hv_pmos_length_min: float = 0.40     # Gat.a4
+    activ_width_min: float = 0.15        # Act.a
+    poly_endcap: float = 0.18            # Gat.c
+
+    # Cont and Metal1
+    contact_size: float = 0.16           # Cnt.a
+    contact_space: float = 0.18          # Cnt.b
+    contact_activ_enclosure: float = 0.07      # Cnt.c
+    contact_poly_enclosure: float = 0.07       # Cnt.d
+    contact_gate_space: float = 0.11     # Cnt.f
+    metal1_space_min: float = 0.18       # M1.b
+
+    # wells
+    nwell_tie_enclosure: float = 0.62    # NW.e1, the larger value, for a tie near ThickGateOx
+    nwell_pactiv_enclosure: float = 0.62  # NW.c1, P+Activ inside ThickGateOx
+    thickgateox_extension: float = 0.27  # TGO.a, as the kit's generator draws it
+
+    # Magic's contact area (cut plus 0.05 um of end enclosure) for Via1 to Via3
+    magic_via_area: float = 0.29
 
     # the kit's Magic cap_cmim generator: it widens a side below the minimum and cuts one above
     # the maximum, and says so only on stderr; it insets TopMetal1 in the MIM

@@ -61,6 +61,14 @@ def check_cell_name(cell) -> None:
                          f"starting with a letter")
 
 
+def check_cell(cell, error) -> None:
+    """check_cell_name, raising the caller's own error class."""
+    try:
+        check_cell_name(cell)
+    except MagicError as err:
+        raise error(f"cell: {err}") from None
+
+
 def check_gds(gds: Path, cell: str) -> None:
     try:
         read_cell(gds, cell)
@@ -101,3 +109,10 @@ def run(cell: str, script: str, build: Path = Path("build"), magic: str = "magic
     target.parent.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(produced, target)
     return target
+
+
+def write_cell(cell: str, geometry, writer: str, build: Path = Path("build")) -> Path:
+    """Draw a cell of generator devices and shapes (a leamatch.layout.Cell) into GDS."""
+    script = render("mos_cell.tcl", cell=cell, devices=geometry.devices, shapes=geometry.shapes,
+                    labels=geometry.labels, ports=geometry.ports, writer=writer)
+    return run(cell, script, Path(build))

@@ -1,5 +1,6 @@
 """Batch ngspice runs on the IHP SG13G2 kit, returning the figures a deck prints."""
 
+import math
 import os
 import re
 import subprocess
@@ -75,3 +76,38 @@ def run_deck(deck_text, run_dir, figures=()):
         if name not in values:
             raise NgspiceError(f"{name} = {printed[name][0]} is not a number in {run_dir}")
     return values
+
+
+def check_subckt(path, cell, ports, error=NgspiceError):
+    """The netlist must hold .subckt CELL with exactly these ports, and its .ends."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: no such netlist")
+
+    lines = []
+    for line in path.read_text().splitlines():
+        stripped = line.strip()
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:]
+        elif stripped and not stripped.startswith("*"):
+            lines.append(stripped)
+
+    inside = False
+    for line in lines:
+        tokens = line.lower().split()
+        if tokens[:2] == [".subckt", cell]:
+            if tuple(tokens[2:]) != tuple(ports):
+                raise error(f"{path}: .subckt {cell} has ports {' '.join(tokens[2:])}, "
+                            f"expected {' '.join(ports)}")
+            inside = True
+        elif inside and tokens[0] == ".ends":
+            return
+    if inside:
+        raise error(f"{path}: .subckt {cell} has no .ends")
+    raise error(f"{path}: no .subckt {cell}")
+
+
+def finite(name, value, error=NgspiceError):
+    if not math.isfinite(value):
+        raise error(f"{name} is {value}, not a finite figure")
+    return value

@@ -4,6 +4,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from leamatch.checks import mos_layout
 from leamatch.checks.capacitor_array import check_gds
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -35,3 +36,16 @@ def test_readme_model_example(tmp_path):
     match = re.fullmatch(r"peak SNDR (\d+\.\d) dB at (-?\d+\.\d+) dB of the reference\n", result.stdout)
     assert match, result.stdout
     assert 60 < float(match[1]) < 90
+
+
+def test_readme_mos_example(tmp_path):
+    result = run_block(readme_block("input_pair"), tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == "ABBAABBA 18 56\n"
+    gds = tmp_path / "build" / "gds"
+    pair = mos_layout.read(gds / "my_pair.gds", "my_pair")
+    mos_layout.check_pattern(pair, {"ga": "A", "gb": "B", "vss": "D"}, "DAABBBBAAAABBBBAAD")
+    mirror = mos_layout.read(gds / "my_mirror.gds", "my_mirror")
+    assert {t.kind for t in mirror.transistors} == {"PMOS"}
+    ring = mos_layout.read(gds / "my_ring.gds", "my_ring")
+    mos_layout.check_ring(ring, "substrate", "vss", (0.0, 0.0, 30.0, 20.0))

@@ -7,6 +7,7 @@ from pathlib import Path
 
 from leamatch import magic
 from leamatch.kit import get_kit
+from leamatch.layout import Port, Rect
 
 DUMMY = "dummy"
 DUMMY_NET = "vss"
@@ -50,23 +51,6 @@ LIMIT_ARRAYS = {
 
 class ArrayError(ValueError):
     pass
-
-
-@dataclass
-class Rect:
-    layer: str
-    x0: float
-    y0: float
-    x1: float
-    y1: float
-
-    def __post_init__(self):
-        self.x0, self.y0, self.x1, self.y1 = (round(v, 4) for v in (self.x0, self.y0, self.x1, self.y1))
-
-
-@dataclass
-class Port(Rect):
-    name: str = ""
 
 
 @dataclass

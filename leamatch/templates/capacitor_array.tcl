@@ -24,23 +24,8 @@ if {[catch {
 {% endfor %}
     select clear
 
-    # wiring
-{% for shape in shapes %}
-    box values {{ shape.x0 }}um {{ shape.y0 }}um {{ shape.x1 }}um {{ shape.y1 }}um
-    paint {{ shape.layer }}
-{% endfor %}
-
-    # ports
-{% for port in ports %}
-    box values {{ port.x0 }}um {{ port.y0 }}um {{ port.x1 }}um {{ port.y1 }}um
-    label {{ port.name }} c {{ port.layer }}
-    port make {{ loop.index }}
-{% endfor %}
-
-    select top cell
-    save {{ cell }}
-    gds write {{ cell }}.gds
-    puts "{{ done_mark }} {{ cell }}"
+{% set labels = [] %}
+{% include "_shapes.tcl" %}
 } err]} {
     puts "{{ error_mark }} $err"
 }

@@ -1,0 +1,106 @@
+import pytest
+
+from leamatch import fingers
+from leamatch.kit import KitError, get_kit
+from leamatch.primitives import cascode_mirror, guard_ring, input_pair
+
+KIT = get_kit("ihp-sg13g2")
+RING_BOX = (0.0, 0.0, 10.0, 10.0)
+
+PRIMITIVES = {"pair": input_pair, "mirror": cascode_mirror, "ring": guard_ring}
+ERRORS = {"pair": input_pair.RequestError, "mirror": cascode_mirror.RequestError, "ring": guard_ring.RingError}
+BUILD_DEFAULTS = {"ring": {"kind": "substrate"}}
+
+
+def draw(primitive, **change):
+    if primitive == "ring":
+        return guard_ring.ring(**{"kind": "substrate", "box": RING_BOX, "kit": KIT, **change})
+    return PRIMITIVES[primitive].draw(**change)
+
+
+# requests at the limits
+
+@pytest.mark.parametrize("primitive, change", [
+    ("pair", {"l": 0.45}),
+    ("mirror", {"l": 0.45, "variant": "nmos"}),
+    ("mirror", {"l": 0.40, "variant": "pmos"}),
+    ("pair", {"w": 1.87}),
+    ("pair", {"fingers": 4}),
+    ("pair", {"fingers": 8}),
+    ("mirror", {"ratio": (2, 28)}),
+    ("ring", {"width": 0.30}),
+    ("pair", {"w": 36.96, "fingers": 40}),
+    ("mirror", {"ratio": (2, 6), "w": 10.0, "l": 1.98, "variant": "pmos"}),
+    ("mirror", {"ratio": (2, 2), "w": 2.56, "l": 0.45}),
+    ("mirror", {"ratio": (2, 2), "w": 2.56, "l": 0.40, "variant": "pmos"}),
+])
+def test_accepted(primitive, change):
+    assert draw(primitive, **change).shapes
+
+
+@pytest.mark.parametrize("device", fingers.DEVICES)
+def test_device_width(device):
+    fingers.check_device(device, 0.15, 1.0, KIT)
+    with pytest.raises(ValueError, match=r"^w: 0\.145 um .*0\.15 um \(Act\.a\)"):
+        fingers.check_device(device, 0.145, 1.0, KIT)
+
+
+def test_pair_width_limit_is_three_rails():
+    # one via per rail, rail spaces between and the margins to the Activ edges
+    least = 3 * KIT.magic_via_area + 2 * fingers.RAIL_SPACE + 2 * fingers.RAIL_MARGIN
+    assert least == pytest.approx(1.87)
+
+
+# bad requests: each is refused by build() before anything is written
+
+@pytest.mark.parametrize("primitive, change, parameter, words", [
+    ("pair", {"l": 0.445}, "l", ("0.45 um", "Gat.a3")),
+    ("pair", {"l": 0.452}, "l", ("0.005 um grid",)),
+    ("mirror", {"l": 0.445, "variant": "nmos"}, "l", ("0.45 um", "Gat.a3")),
+    ("mirror", {"l": 0.395, "variant": "pmos"}, "l", ("0.4 um", "Gat.a4")),
+    ("mirror", {"l": 0.452, "variant": "pmos"}, "l", ("0.005 um grid",)),
+    ("pair", {"w": 1.865}, "w", ("1.87 um",)),
+    ("mirror", {"ratio": (2, 2), "w": 2.555, "l": 0.45}, "w", ("2.56 um",)),
+    ("pair", {"w": 36.965, "fingers": 40}, "w, l and fingers", ("20.005 um", "20.0 um of LU.b")),
+    ("mirror", {"ratio": (2, 6), "w": 10.0, "l": 1.99, "variant": "pmos"}, "ratio, w and l",
+     ("20.060 um", "20.0 um of LU.a")),
+    ("pair", {"fingers": 0}, "fingers", ("at least 4",)),
+    ("pair", {"fingers": 5}, "fingers", ("must be even",)),
+    ("pair", {"fingers": 6}, "fingers", ("multiple of 4",)),
+    ("pair", {"fingers": 4.0}, "fingers", ("whole number",)),
+    ("pair", {"fingers": True}, "fingers", ("whole number",)),
+    ("mirror", {"ratio": (0, 28)}, "ratio", ("reference", "at least 2")),
+    ("mirror", {"ratio": (2, 0)}, "ratio", ("output", "at least 2")),
+    ("mirror", {"ratio": (3, 28)}, "ratio", ("reference", "must be even")),
+    ("mirror", {"ratio": (2, 27)}, "ratio", ("output", "must be even")),
+    ("mirror", {"ratio": (2.0, 28)}, "ratio", ("whole number",)),
+    ("mirror", {"ratio": (2, True)}, "ratio", ("whole number",)),
+    ("pair", {"kit": "nokit"}, "kit", ("'nokit'", "ihp-sg13g2")),
+    ("mirror", {"kit": "nokit"}, "kit", ("'nokit'", "ihp-sg13g2")),
+    ("ring", {"kit": "nokit"}, "kit", ("'nokit'", "ihp-sg13g2")),
+    ("ring", {"kind": "square"}, "kind", ("substrate, nwell",)),
+    ("ring", {"size": (0.0, 5.0)}, "box", ("x1 must exceed x0",)),
+    ("ring", {"size": (10.002, 10.0)}, "box", ("0.005 um grid",)),
+    ("ring", {"width": 0.295}, "width", ("0.30 um", "Cnt.a", "Cnt.c")),
+    ("pair", {"cell": "2pair"}, "cell", ("starting with a letter",)),
+    ("pair", {"cell": "a-b"}, "cell", ("letters, digits and underscores",)),
+    ("mirror", {"cell": "2pair"}, "cell", ("starting with a letter",)),
+    ("mirror", {"cell": "a-b"}, "cell", ("letters, digits and underscores",)),
+    ("ring", {"cell": "2pair"}, "cell", ("starting with a letter",)),
+    ("ring", {"cell": "a-b"}, "cell", ("letters, digits and underscores",)),
+])
+def test_refused(primitive, change, parameter, words, tmp_path):
+    arguments = {"cell": "bad", **BUILD_DEFAULTS.get(primitive, {}), **change}
+    with pytest.raises((ERRORS[primitive], KitError)) as caught:
+        PRIMITIVES[primitive].build(build_dir=tmp_path, **arguments)
+    message = str(caught.value)
+    assert list(tmp_path.iterdir()) == []
+    assert message.startswith(f"{parameter}:"), message
+    for word in words:
+        assert word in message, message
+
+
+@pytest.mark.parametrize("primitive", PRIMITIVES)
+def test_unknown_kit_drawn(primitive):
+    with pytest.raises(KitError, match=r"^kit: unknown kit 'nokit'"):
+        draw(primitive, kit="nokit")

@@ -1,0 +1,8 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {ring_substrate  p+ substrate guard ring tied to vss, no devices} -40 -120 0 0 0.4 0.4 {}
+C {iopin.sym} 0 0 0 0 {name=p1 lab=vss}

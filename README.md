@@ -2,7 +2,7 @@
 
 leamatch is a Python library of layout primitives for the 3.3 V devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos and cap_cmim). We prove it on a real block, the double-delay, single-OTA, double-sampled switched-capacitor resonator of a 10.7 MHz bandpass delta-sigma modulator, together with its fully differential OTA and CMFB. The modulator shares its chip with a digital decimator, so supply rejection is the figure that matters most.
 
-A primitive is a Python function that writes a Magic Tcl script, and Magic in batch turns the script into GDS. The schematics and testbenches are drawn in xschem and simulated with ngspice on the kit's models. The first cells built are the two capacitor arrays of the resonator, `cap_array_r5` and `cap_array_r4`, and two arrays of the smallest and largest unit that the generator draws, `cap_array_min_unit` and `cap_array_max_unit`. The documents in `doc/` describe the resonator as planned, the built capacitor arrays and the reviews of the plan.
+A primitive is a Python function that writes a Magic Tcl script, and Magic in batch turns the script into GDS. The schematics and testbenches are drawn in xschem and simulated with ngspice on the kit's models. The first cells built are the two capacitor arrays of the resonator, `cap_array_r5` and `cap_array_r4`, and two arrays of the smallest and largest unit that the generator draws, `cap_array_min_unit` and `cap_array_max_unit`. The OTA's input pair (`input_pair`), its tail mirror (`cascode_mirror`, with a PMOS variant `cascode_mirror_p`) and the two guard rings (`ring_substrate` and `ring_nwell`) follow. The documents in `doc/` describe the resonator as planned, the built capacitor arrays and the reviews of the plan.
 
 ## Building an array of your own
 
@@ -26,6 +26,21 @@ signoff run signoff/NAME.toml
 ```
 
 While you work, `signoff run signoff/NAME.toml --only drc,lvs,pex` runs the layout checks alone. That prints SIGNOFF PARTIAL, which is not a sign-off. An analog configuration also needs its specification rows measured by benches before it can pass, as the resonator's does here.
+
+## Input pairs, mirrors and guard rings
+
+The MOS primitives draw sg13_hv_nmos and sg13_hv_pmos fingers with the kit's Magic generator and add the wiring, the dummies and a guard ring around the devices. Here a smaller pair, a PMOS mirror of 1:4 and a substrate ring around a 30 x 20 um box:
+
+```python
+from leamatch.primitives import cascode_mirror, guard_ring, input_pair
+
+pair, pair_gds = input_pair.build("my_pair", w=5.0, l=0.6, fingers=8)
+mirror, mirror_gds = cascode_mirror.build("my_mirror", ratio=(2, 8), w=4.0, l=1.0, variant="pmos")
+ring, ring_gds = guard_ring.build("my_ring", "substrate", size=(30.0, 20.0))
+print(input_pair.pattern(8), len(pair.devices), len(mirror.devices))
+```
+
+The pair is interdigitated in ABBA columns of two fingers around a shared drain (`fingers` counts the fingers of one side, a multiple of 4), with a dummy finger at each end and the ports `ga`, `gb`, `da`, `db`, `s` and `vss`. The mirror puts its reference and output devices common-centroid in two rows and the cascodes in two more, with the ports `iin`, `out`, `gc` and `vss` (`vdd` for the PMOS variant). `doc/mos_primitives.rst` describes the cells and their checks. A bad request raises an error naming the parameter and its limit, and writes nothing.
 
 ## The modulator model
 
@@ -63,7 +78,7 @@ On a fresh machine two commands are enough.
 | command | what it does |
 |---|---|
 | `make` | installs the Python dependencies into `.venv`, builds every view and runs `signoff run signoff/leamatch.toml` |
-| `make test` | everything CI does, which is the same build, the unit tests with pytest and the sign-off run |
+| `make test` | everything CI does, which is the same build, the unit tests with pytest, the layout check of the MOS cells (`make check-layout`) and the sign-off run |
 
 ngspice and xschem read the kit from `PDK`, and the Makefile sets `PDK=ihp-sg13g2` for them.
 
@@ -79,7 +94,9 @@ DRC is the kit's KLayout deck, run by signoff. LVS is signoff's own check, in wh
 |---|---|
 | `leamatch/kit.py` | the kit's numbers that the generators use, each with the name of its DRC rule |
 | `leamatch/magic.py` | runs Magic in batch on a rendered script |
-| `leamatch/primitives/` | one module for each primitive (today `capacitor_array`) |
+| `leamatch/primitives/` | one module for each primitive: `capacitor_array`, `input_pair`, `cascode_mirror` and `guard_ring` |
+| `leamatch/fingers.py` | rows of generator fingers with their gate contacts and rails, which the MOS primitives share |
+| `leamatch/layout.py` | shapes, devices and ports of a generated cell |
 | `leamatch/templates/` | jinja2 templates of the Magic scripts |
 | `leamatch/ngspice.py` | batch ngspice runs with the kit's set-up |
 | `leamatch/capacitance.py` | hand value of a cap_cmim capacitor |
