@@ -51,16 +51,6 @@ class Readback:
     extraction: object = None   # the regions above live in its store
 
 
-def region(layout, top, name):
-    import klayout.db as kdb
-
-    layer, datatype = LAYERS[name]
-    index = layout.find_layer(layer, datatype)
-    if index is None:
-        return kdb.Region()
-    return kdb.Region(top.begin_shapes_rec(index))
-
-
 def point_inside(polygon):
     piece = polygon.decompose_convex()[0]
     return piece.bbox().center()
@@ -98,7 +88,6 @@ def read(gds, cell):
 
     activ, poly, psd, nwell = layers["activ"], layers["gatpoly"], layers["psd"], layers["nwell"]
     gate = activ & poly
-    diffusion = activ - poly
     transistor_activ = activ.interacting(gate)
     tap = activ - transistor_activ
     nsd = transistor_activ - poly - psd - nwell
