@@ -1,3 +1,4 @@
+import math
 import os
 import threading
 import time
@@ -5,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from leamatch.ngspice import NgspiceError, run_deck
+from leamatch.measure import check_within
+from leamatch.ngspice import NgspiceError, check_subckt, run_deck
 
 
 DIVIDER = """\
@@ -135,3 +137,44 @@ def test_missing_kit_setup_fails(run_dir, tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(NgspiceError, match="set-up is missing"):
         run_deck(DIVIDER.format(extra=""), run_dir, ["mid_v"])
+
+
+# the netlist check of the benches
+
+@pytest.mark.parametrize("text, words", [
+    (".subckt pair a b c\nR1 a b 1k\n.ends\n", None),
+    (".subckt pair a b\n+ c\nR1 a b 1k\n.ends\n", None),
+    (".subckt pair a c b\nR1 a b 1k\n.ends\n", "has ports a c b, expected a b c"),
+    (".subckt pair a b c\nR1 a b 1k\n", "has no .ends"),
+    ("* .subckt pair a b c\n.subckt other a b c\n.ends\n", "no .subckt pair"),
+])
+def test_check_subckt(tmp_path, text, words):
+    netlist = tmp_path / "pair.spice"
+    netlist.write_text(text)
+    if words is None:
+        check_subckt(netlist, "pair", ("a", "b", "c"))
+    else:
+        with pytest.raises(NgspiceError, match=words):
+            check_subckt(netlist, "pair", ("a", "b", "c"))
+
+
+def test_check_subckt_missing_file(tmp_path):
+    with pytest.raises(ValueError, match="no such netlist"):
+        check_subckt(tmp_path / "none.spice", "pair", ("a",), error=ValueError)
+
+
+@pytest.mark.parametrize("measured, passes", [(1.0499, True), (0.9501, True), (1.0501, False),
+                                              (0.9499, False)])
+def test_check_within_both_sides(measured, passes):
+    if passes:
+        assert check_within(measured, 1.0, 0.05, ValueError, "gm", "S", 1.0) == pytest.approx(measured - 1)
+    else:
+        with pytest.raises(ValueError, match="beyond 5%"):
+            check_within(measured, 1.0, 0.05, ValueError, "gm", "S", 1.0)
+
+
+def test_check_within_refuses_a_bad_reference():
+    with pytest.raises(ValueError, match="not positive"):
+        check_within(1.0, 0.0, 0.05, ValueError, "gm", "S", 1.0)
+    with pytest.raises(ValueError, match="not a finite figure"):
+        check_within(1.0, math.nan, 0.05, ValueError, "gm", "S", 1.0)

@@ -81,14 +81,6 @@ def ring(kind, box, kit="ihp-sg13g2", width=RING_WIDTH, filled=False, net=None):
     return cell
 
 
-def outer_offset(kind, kit="ihp-sg13g2", width=RING_WIDTH):
-    """Distance from the box edge to the ring's outer edge."""
-    kit = get_kit(kit) if isinstance(kit, str) else kit
-    if kind == "nwell":
-        return 2 * kit.nwell_tie_enclosure + width
-    return width
-
-
 def build(cell, kind, size=OTA_BOX, build_dir=Path("build"), kit="ihp-sg13g2", width=RING_WIDTH,
           filled=False):
     """A ring around an empty box of size (width, height) um, its lower-left corner at the origin."""
