@@ -5,7 +5,7 @@ SHELL := /bin/bash
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 CELLS := cap_array_r5 cap_array_r4 cap_array_min_unit cap_array_max_unit \
-	input_pair cascode_mirror cascode_mirror_p ring_substrate ring_nwell
+	input_pair cascode_mirror cascode_mirror_p ring_substrate ring_nwell transmission_gate
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 GDS := $(CELLS:%=build/gds/%.gds)

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from leamatch.primitives import capacitor_array, cascode_mirror, guard_ring, input_pair
+from leamatch.primitives import capacitor_array, cascode_mirror, guard_ring, input_pair, transmission_gate
 
 ARRAYS = {name: {"counts": counts, "matched": capacitor_array.PATH_MATCHED}
           for name, counts in capacitor_array.RESONATOR_ARRAYS.items()}
@@ -17,6 +17,7 @@ MOS_CELLS = {
                                                            build_dir=build),
     "ring_substrate": lambda build: guard_ring.build("ring_substrate", "substrate", build_dir=build),
     "ring_nwell": lambda build: guard_ring.build("ring_nwell", "nwell", build_dir=build),
+    "transmission_gate": lambda build: transmission_gate.build("transmission_gate", build_dir=build),
 }
 
 CELLS = [*ARRAYS, *MOS_CELLS]

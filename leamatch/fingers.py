@@ -123,8 +123,9 @@ def rail_bands(row, yc, kit, order=None):
     return bands
 
 
-def place_row(cell, row, x0, yc, kit, names, rail_order=None):
-    """Draw the row with its first Activ edge at x0 and its Activ centred on yc."""
+def place_row(cell, row, x0, yc, kit, names, rail_order=None, railed=()):
+    """Draw the row with its first Activ edge at x0 and its Activ centred on yc. The gate nets in
+    railed get a rail even where only dummies use them."""
     snap = kit.snap
     p = pitch(row.l, kit)
     ext = row.l / 2 + sd_extension(kit)
@@ -146,7 +147,7 @@ def place_row(cell, row, x0, yc, kit, names, rail_order=None):
         x -= p
     placed.x1 = snap(x + ext)
 
-    draw_gates(cell, placed, kit)
+    draw_gates(cell, placed, kit, railed)
     placed.rails = rail_bands(row, yc, kit, rail_order)
     for xc, net in placed.columns:
         y0, y1 = placed.rails[net]
@@ -161,7 +162,7 @@ def gate_y(placed, side, kit):
     return kit.snap(placed.bottom - GATE_CONTACT_OFFSET)
 
 
-def draw_gates(cell, placed, kit):
+def draw_gates(cell, placed, kit, railed=()):
     """Poly from each finger to its contact, and one Metal1 rail for each gate net and side.
     Two nets on one side must not overlap, since their rails would touch."""
     l = placed.row.l
@@ -179,7 +180,7 @@ def draw_gates(cell, placed, kit):
         spans.setdefault((finger.gate, finger.side), []).append((x, finger))
 
     # a gate net that no active finger of the row shares (a dummy's) gets lone pads, not a rail
-    active = {finger.gate for _, finger, _ in placed.fingers if not finger.dummy}
+    active = {finger.gate for _, finger, _ in placed.fingers if not finger.dummy} | set(railed)
     for (net, side), members in list(spans.items()):
         if net in active:
             continue
@@ -220,10 +221,12 @@ def via_stack(cell, x, y, low, high, kit, pad=STACK_PAD):
         cell.shapes.append(Rect(metal, x - pad / 2, y - half, x + pad / 2, y + half))
 
 
-def check_device(device, w, l, kit):
+def check_device(device, w, l, kit, labels=("w", "l")):
+    """Refuse a width or length that the kit does not allow, naming the parameters by labels."""
     if device not in DEVICES:
         raise ValueError(f"device: {device!r} is not one of {', '.join(DEVICES)}")
-    for label, value in (("w", w), ("l", l)):
+    w_label, l_label = labels
+    for label, value in ((w_label, w), (l_label, l)):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or value != value \
                 or value in (float("inf"), float("-inf")):
             raise ValueError(f"{label}: {value!r} is not a length in um")
@@ -232,9 +235,10 @@ def check_device(device, w, l, kit):
     least = kit.hv_nmos_length_min if device == "sg13_hv_nmos" else kit.hv_pmos_length_min
     rule = "Gat.a3" if device == "sg13_hv_nmos" else "Gat.a4"
     if l < least - 1e-9:
-        raise ValueError(f"l: {l} um is below the {least} um minimum length of {device} ({rule})")
+        raise ValueError(f"{l_label}: {l} um is below the {least} um minimum length of {device} ({rule})")
     if w < kit.activ_width_min - 1e-9:
-        raise ValueError(f"w: {w} um is below the kit's minimum width of {kit.activ_width_min} um (Act.a)")
+        raise ValueError(f"{w_label}: {w} um is below the kit's minimum width of {kit.activ_width_min} um "
+                         f"(Act.a)")
 
 
 def namer():

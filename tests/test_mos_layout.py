@@ -7,7 +7,8 @@ from leamatch.checks import mos_layout
 from leamatch.checks.mos_layout import LayoutCheckError
 from leamatch.kit import get_kit
 from leamatch.layout import Rect
-from leamatch.primitives import cascode_mirror, guard_ring, input_pair
+from leamatch.fingers import Finger
+from leamatch.primitives import cascode_mirror, guard_ring, input_pair, transmission_gate
 
 ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build" / "gds"
@@ -66,7 +67,8 @@ def test_ring_cells_closed_around_ota_box(cell, kind, net):
 
 
 @pytest.mark.parametrize("cell, ring", [("input_pair", "substrate"), ("cascode_mirror", "substrate"),
-                                        ("cascode_mirror_p", "nwell")])
+                                        ("cascode_mirror_p", "nwell"), ("transmission_gate", "substrate"),
+                                        ("transmission_gate", "nwell")])
 def test_every_device_near_a_tie(cell, ring):
     readback = built(cell)
     mos_layout.check_tie_distance(readback, KIT.substrate_tie_distance_max, ring)
@@ -200,9 +202,9 @@ def test_common_centroid_picks_either_order():
 
 def test_check_layout_command(tmp_path, capsys):
     assert mos_layout.main(["--build", str(GDS.parent)]) == 0
-    assert capsys.readouterr().out.count(": ok") == 5
+    assert capsys.readouterr().out.count(": ok") == 6
     assert mos_layout.main(["--build", str(tmp_path)]) == 1
-    assert capsys.readouterr().out.count("no GDS") == 5
+    assert capsys.readouterr().out.count("no GDS") == 6
 
 
 @pytest.mark.parametrize("variant, l", [("nmos", 0.45), ("pmos", 0.40)])
@@ -215,3 +217,71 @@ def test_smallest_mirror_connects(variant, l, tmp_path):
     spec = mos_layout.MIRRORS["cascode_mirror" if variant == "nmos" else "cascode_mirror_p"]
     mos_layout.check_mirror(readback, *spec)
     assert {t.gate for t in readback.transistors} == {"iin", "gc"}
+
+
+# transmission gate
+
+def test_switch_dummies_on_b_at_half_width():
+    readback = built("transmission_gate")
+    mos_layout.check_switch(readback)
+    plan = transmission_gate.PLAN
+    for kind, w, l, phase, other in (("NMOS", plan["w_n"], plan["l_n"], "clk", "clkb"),
+                                     ("PMOS", plan["w_p"], plan["l_p"], "clkb", "clk")):
+        main = mos_layout.members(readback, phase, ("a", "b"), kind)
+        dummies = mos_layout.members(readback, other, ("b", "b"), kind)
+        assert len(main) == plan["fingers"] and len(dummies) == plan["fingers"] // 2
+        assert sum(t.w for t in dummies) == pytest.approx(sum(t.w for t in main) / 2)
+        assert {t.w for t in main + dummies} == {w} and {t.l for t in main + dummies} == {l}
+    assert len(readback.transistors) == 3 * plan["fingers"]
+
+
+def built_switch(tmp_path, cell, **change):
+    transmission_gate.build(cell, build_dir=tmp_path, **change)
+    return mos_layout.read(tmp_path / "gds" / f"{cell}.gds", cell)
+
+
+def test_switch_without_dummies(tmp_path):
+    readback = built_switch(tmp_path, "switch_bare", fingers=2, dummies=False)
+    mos_layout.check_switch(readback, dummies=False)
+    with pytest.raises(LayoutCheckError, match="no NMOS dummy on b with its gate on clkb"):
+        mos_layout.check_switch(readback)
+
+
+def test_switch_full_size_dummies_fail(tmp_path, monkeypatch):
+    original = transmission_gate.row_of
+
+    def doubled(half, w, l, fingers, dummies):
+        row = original(half, w, l, fingers, dummies)
+        island = row.islands[0]
+        extra = fingers // 2
+        island.fingers += [Finger(island.fingers[0].gate, island.fingers[0].side, dummy=True)] * extra
+        island.columns += ["b"] * extra
+        return row
+
+    monkeypatch.setattr(transmission_gate, "row_of", doubled)
+    readback = built_switch(tmp_path, "switch_full_dummies")
+    with pytest.raises(LayoutCheckError, match="NMOS dummies have 16 um of width, half of the main 16 um is 8 um"):
+        mos_layout.check_switch(readback)
+
+
+def test_switch_dummies_on_the_main_phase_fail(tmp_path, monkeypatch):
+    halves = dict(transmission_gate.HALVES, nmos=("sg13_hv_nmos", "clk", "top", "clk", "bottom"))
+    monkeypatch.setattr(transmission_gate, "HALVES", halves)
+    readback = built_switch(tmp_path, "switch_same_phase")
+    with pytest.raises(LayoutCheckError, match="dummies: 2 NMOS transistors are neither"):
+        mos_layout.check_switch(readback)
+
+
+def test_switch_dummies_on_a_fail(tmp_path, monkeypatch):
+    original = transmission_gate.row_of
+
+    def swapped(half, w, l, fingers, dummies):
+        row = original(half, w, l, fingers, dummies)
+        island = row.islands[0]
+        island.columns = ["a" if net == "b" else "b" for net in island.columns]
+        return row
+
+    monkeypatch.setattr(transmission_gate, "row_of", swapped)
+    readback = built_switch(tmp_path, "switch_dummies_on_a")
+    with pytest.raises(LayoutCheckError, match="neither main devices nor dummies on b, .*diffusions a and a"):
+        mos_layout.check_switch(readback)

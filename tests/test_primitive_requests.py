@@ -2,13 +2,14 @@ import pytest
 
 from leamatch import fingers
 from leamatch.kit import KitError, get_kit
-from leamatch.primitives import cascode_mirror, guard_ring, input_pair
+from leamatch.primitives import cascode_mirror, guard_ring, input_pair, transmission_gate
 
 KIT = get_kit("ihp-sg13g2")
 RING_BOX = (0.0, 0.0, 10.0, 10.0)
 
-PRIMITIVES = {"pair": input_pair, "mirror": cascode_mirror, "ring": guard_ring}
-ERRORS = {"pair": input_pair.RequestError, "mirror": cascode_mirror.RequestError, "ring": guard_ring.RingError}
+PRIMITIVES = {"pair": input_pair, "mirror": cascode_mirror, "ring": guard_ring, "switch": transmission_gate}
+ERRORS = {"pair": input_pair.RequestError, "mirror": cascode_mirror.RequestError, "ring": guard_ring.RingError,
+          "switch": transmission_gate.RequestError}
 BUILD_DEFAULTS = {"ring": {"kind": "substrate"}}
 
 
@@ -33,6 +34,12 @@ def draw(primitive, **change):
     ("mirror", {"ratio": (2, 6), "w": 10.0, "l": 1.98, "variant": "pmos"}),
     ("mirror", {"ratio": (2, 2), "w": 2.56, "l": 0.45}),
     ("mirror", {"ratio": (2, 2), "w": 2.56, "l": 0.40, "variant": "pmos"}),
+    ("switch", {"l_n": 0.45, "l_p": 0.40}),
+    ("switch", {"w_n": 1.18, "w_p": 1.18}),
+    ("switch", {"fingers": 2}),
+    ("switch", {"fingers": 2, "dummies": False}),
+    ("switch", {"w_n": 36.96, "fingers": 40}),
+    ("switch", {"w_p": 35.165, "fingers": 40}),
 ])
 def test_accepted(primitive, change):
     assert draw(primitive, **change).shapes
@@ -88,6 +95,24 @@ def test_pair_width_limit_is_three_rails():
     ("mirror", {"cell": "a-b"}, "cell", ("letters, digits and underscores",)),
     ("ring", {"cell": "2pair"}, "cell", ("starting with a letter",)),
     ("ring", {"cell": "a-b"}, "cell", ("letters, digits and underscores",)),
+    ("switch", {"l_n": 0.445}, "l_n", ("0.45 um", "Gat.a3")),
+    ("switch", {"l_p": 0.395}, "l_p", ("0.4 um", "Gat.a4")),
+    ("switch", {"l_p": 0.452}, "l_p", ("0.005 um grid",)),
+    ("switch", {"w_n": 0.145}, "w_n", ("0.15 um", "Act.a")),
+    ("switch", {"w_p": 0.145}, "w_p", ("0.15 um", "Act.a")),
+    ("switch", {"w_n": 1.175}, "w_n", ("1.18 um", "Metal3 rails")),
+    ("switch", {"w_p": 1.175}, "w_p", ("1.18 um", "Metal3 rails")),
+    ("switch", {"fingers": 0}, "fingers", ("at least 2",)),
+    ("switch", {"fingers": 1}, "fingers", ("at least 2",)),
+    ("switch", {"fingers": 3}, "fingers", ("must be even",)),
+    ("switch", {"fingers": 2.0}, "fingers", ("whole number",)),
+    ("switch", {"fingers": True}, "fingers", ("whole number",)),
+    ("switch", {"dummies": 1}, "dummies", ("True or False",)),
+    ("switch", {"w_n": 36.965, "fingers": 40}, "w_n, l_n and fingers", ("20.005 um", "20.0 um of LU.b")),
+    ("switch", {"w_p": 35.17, "fingers": 40}, "w_p, l_p and fingers", ("20.005 um", "20.0 um of LU.a")),
+    ("switch", {"kit": "nokit"}, "kit", ("'nokit'", "ihp-sg13g2")),
+    ("switch", {"cell": "2switch"}, "cell", ("starting with a letter",)),
+    ("switch", {"cell": "a-b"}, "cell", ("letters, digits and underscores",)),
 ])
 def test_refused(primitive, change, parameter, words, tmp_path):
     arguments = {"cell": "bad", **BUILD_DEFAULTS.get(primitive, {}), **change}

@@ -263,6 +263,52 @@ def check_tie_distance(readback, limit, ring="substrate"):
                                f"tap ({rule})")
 
 
+# transmission gate
+
+SWITCH_PHASES = {"NMOS": ("clk", "clkb"), "PMOS": ("clkb", "clk")}    # main gate, dummy gate
+SWITCH_RINGS = {"NMOS": ("substrate", "vss"), "PMOS": ("nwell", "vdd")}
+
+
+def box_of(transistors):
+    return (min(t.x for t in transistors), min(t.y for t in transistors),
+            max(t.x for t in transistors), max(t.y for t in transistors))
+
+
+def describe(transistor):
+    return f"{transistor.kind} at ({transistor.x:.2f}, {transistor.y:.2f}) um, gate {transistor.gate}, " \
+           f"diffusions {' and '.join(transistor.diffusions)}"
+
+
+def check_switch(readback, dummies=True, tolerance=0.01):
+    """The main devices from a to b on their phase, and the dummies with both diffusions on b on
+    the other phase, half the main width and the main length; each kind in its own ring."""
+    for kind, (phase, other_phase) in SWITCH_PHASES.items():
+        main = members(readback, phase, ("a", "b"), kind)
+        dummy = members(readback, other_phase, ("b", "b"), kind)
+        if not main:
+            raise LayoutCheckError(f"switch: no {kind} from a to b with its gate on {phase}")
+        stray = [t for t in readback.transistors if t.kind == kind and t not in main and t not in dummy]
+        if stray:
+            raise LayoutCheckError(f"dummies: {len(stray)} {kind} transistors are neither main devices "
+                                   f"nor dummies on b, the first a {describe(stray[0])}")
+        width = sum(t.w for t in main)
+        if not dummies:
+            if dummy:
+                raise LayoutCheckError(f"dummies: {len(dummy)} {kind} dummies found where none are drawn")
+        elif not dummy:
+            raise LayoutCheckError(f"dummies: no {kind} dummy on b with its gate on {other_phase}")
+        elif abs(sum(t.w for t in dummy) - width / 2) > tolerance:
+            raise LayoutCheckError(f"dummies: the {kind} dummies have {sum(t.w for t in dummy):g} um of "
+                                   f"width, half of the main {width:g} um is {width / 2:g} um")
+        lengths = {t.l for t in main + dummy}
+        if len(lengths) > 1:
+            raise LayoutCheckError(f"dummies: the {kind} devices have lengths {sorted(lengths)} um, "
+                                   f"the dummies must have the main length")
+        check_ring(readback, *SWITCH_RINGS[kind], box_of(main + dummy))
+    check_tie_distance(readback, TIE_DISTANCE, "substrate")
+    check_tie_distance(readback, TIE_DISTANCE, "nwell")
+
+
 # the built cells, for make check-layout
 
 PAIR_LETTERS = {"ga": "A", "gb": "B", "vss": "D"}
@@ -314,7 +360,8 @@ def main(argv=None):
     parser.add_argument("--build", type=Path, default=Path("build"))
     args = parser.parse_args(argv)
     gds = args.build / "gds"
-    checks = [("input_pair", lambda r: check_pair(r, input_pair.PLAN["fingers"]))]
+    checks = [("input_pair", lambda r: check_pair(r, input_pair.PLAN["fingers"])),
+              ("transmission_gate", check_switch)]
     checks += [(cell, lambda r, spec=spec: check_mirror(r, *spec)) for cell, spec in MIRRORS.items()]
     checks += [(cell, lambda r, spec=spec: check_ring(r, *spec, (0.0, 0.0, *guard_ring.OTA_BOX)))
                for cell, spec in RINGS.items()]
