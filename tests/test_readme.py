@@ -49,3 +49,12 @@ def test_readme_mos_example(tmp_path):
     assert {t.kind for t in mirror.transistors} == {"PMOS"}
     ring = mos_layout.read(gds / "my_ring.gds", "my_ring")
     mos_layout.check_ring(ring, "substrate", "vss", (0.0, 0.0, 30.0, 20.0))
+
+
+def test_readme_switch_example(tmp_path):
+    result = run_block(readme_block("transmission_gate"), tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == "['a', 'b', 'clk', 'clkb', 'vdd', 'vss'] 4 12\n"
+    gds = tmp_path / "build" / "gds"
+    mos_layout.check_switch(mos_layout.read(gds / "my_switch.gds", "my_switch"), dummies=False)
+    mos_layout.check_switch(mos_layout.read(gds / "transmission_gate.gds", "transmission_gate"))

@@ -144,6 +144,10 @@ def draw(w_n=PLAN["w_n"], w_p=PLAN["w_p"], l_n=PLAN["l_n"], l_p=PLAN["l_p"], fin
         bands = [lands[net] for lands in (nmos_lands, pmos_lands) if net in lands]
         x = strap_x(net, kit)
         y0, y1 = min(b[0] for b in bands), max(b[1] for b in bands)
+        short = kit.metal_area_min / STRAP_WIDTH - (y1 - y0)
+        if short > 0:
+            grow = kit.snap(short / 2 + kit.grid / 2)
+            y0, y1 = y0 - grow, y1 + grow
         cell.shapes.append(Rect("m4", x - STRAP_WIDTH / 2, y0, x + STRAP_WIDTH / 2, y1))
         cell.ports.append(Port("m4", x - STRAP_WIDTH / 2, y0, x + STRAP_WIDTH / 2, y1, name=net))
     cell.ports += nwell.ports + substrate.ports

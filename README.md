@@ -2,7 +2,7 @@
 
 leamatch is a Python library of layout primitives for the 3.3 V devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos and cap_cmim). We prove it on a real block, the double-delay, single-OTA, double-sampled switched-capacitor resonator of a 10.7 MHz bandpass delta-sigma modulator, together with its fully differential OTA and CMFB. The modulator shares its chip with a digital decimator, so supply rejection is the figure that matters most.
 
-A primitive is a Python function that writes a Magic Tcl script, and Magic in batch turns the script into GDS. The schematics and testbenches are drawn in xschem and simulated with ngspice on the kit's models. The first cells built are the two capacitor arrays of the resonator, `cap_array_r5` and `cap_array_r4`, and two arrays of the smallest and largest unit that the generator draws, `cap_array_min_unit` and `cap_array_max_unit`. The OTA's input pair (`input_pair`), its tail mirror (`cascode_mirror`, with a PMOS variant `cascode_mirror_p`) and the two guard rings (`ring_substrate` and `ring_nwell`) follow. The documents in `doc/` describe the resonator as planned, the built capacitor arrays and the reviews of the plan.
+A primitive is a Python function that writes a Magic Tcl script, and Magic in batch turns the script into GDS. The schematics and testbenches are drawn in xschem and simulated with ngspice on the kit's models. The first cells built are the two capacitor arrays of the resonator, `cap_array_r5` and `cap_array_r4`, and two arrays of the smallest and largest unit that the generator draws, `cap_array_min_unit` and `cap_array_max_unit`. The OTA's input pair (`input_pair`), its tail mirror (`cascode_mirror`, with a PMOS variant `cascode_mirror_p`) and the two guard rings (`ring_substrate` and `ring_nwell`) follow, and then the resonator's switch (`transmission_gate`). The documents in `doc/` describe the resonator as planned, the built cells and the reviews of the plan.
 
 ## Building an array of your own
 
@@ -41,6 +41,20 @@ print(input_pair.pattern(8), len(pair.devices), len(mirror.devices))
 ```
 
 The pair is interdigitated in ABBA columns of two fingers around a shared drain (`fingers` counts the fingers of one side, a multiple of 4), with a dummy finger at each end and the ports `ga`, `gb`, `da`, `db`, `s` and `vss`. The mirror puts its reference and output devices common-centroid in two rows and the cascodes in two more, with the ports `iin`, `out`, `gc` and `vss` (`vdd` for the PMOS variant). `doc/mos_primitives.rst` describes the cells and their checks. A bad request raises an error naming the parameter and its limit, and writes nothing.
+
+## Switches
+
+The switch is a transmission gate from `a` (the driven side) to `b` (the capacitor side), with half-size dummies on `b` that the complementary phase turns on as the switch opens, so that they take up the channel charge. Here a small one without dummies and the resonator's own:
+
+```python
+from leamatch.primitives import transmission_gate
+
+small, small_gds = transmission_gate.build("my_switch", w_n=2.0, w_p=6.0, fingers=2, dummies=False)
+switch, switch_gds = transmission_gate.build("transmission_gate")
+print([port.name for port in switch.ports], len(small.devices), len(switch.devices))
+```
+
+`w_n` and `w_p` are the finger widths of the NMOS and the PMOS, `l_n` and `l_p` their lengths, and `fingers` the count of each main device (even, so that both ends of a row are on `b`). The dummies take half as many fingers of the same size. The NMOS gate is `clk` and the PMOS gate `clkb`, and the cell has the ports `a`, `b`, `clk`, `clkb`, `vdd` and `vss`. `doc/switches.rst` describes the cell, its sizing and its measured on-resistance and charge.
 
 ## The modulator model
 
@@ -94,7 +108,7 @@ DRC is the kit's KLayout deck, run by signoff. LVS is signoff's own check, in wh
 |---|---|
 | `leamatch/kit.py` | the kit's numbers that the generators use, each with the name of its DRC rule |
 | `leamatch/magic.py` | runs Magic in batch on a rendered script |
-| `leamatch/primitives/` | one module for each primitive: `capacitor_array`, `input_pair`, `cascode_mirror` and `guard_ring` |
+| `leamatch/primitives/` | one module for each primitive: `capacitor_array`, `input_pair`, `cascode_mirror`, `guard_ring` and `transmission_gate` |
 | `leamatch/fingers.py` | rows of generator fingers with their gate contacts and rails, which the MOS primitives share |
 | `leamatch/layout.py` | shapes, devices and ports of a generated cell |
 | `leamatch/templates/` | jinja2 templates of the Magic scripts |
