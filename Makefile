@@ -6,13 +6,15 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CELLS := cap_array_r5 cap_array_r4 cap_array_min_unit cap_array_max_unit \
 	input_pair cascode_mirror cascode_mirror_p ring_substrate ring_nwell
+# cells with MOS gates for the kit's antenna deck; the rings hold no gate but cost little
+ANTENNA_CELLS := input_pair cascode_mirror cascode_mirror_p ring_substrate ring_nwell
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .DELETE_ON_ERROR:
-.PHONY: all venv layout netlist views extracted unit check-layout signoff test model-report clean
+.PHONY: all venv layout netlist views extracted unit check-layout antenna signoff test model-report clean
 
 all: signoff
 
@@ -56,10 +58,14 @@ unit: extracted
 check-layout: layout
 	$(PYTHON) -m leamatch.checks.mos_layout
 
+# the kit's antenna rules, which signoff does not run
+antenna: layout
+	$(PYTHON) -m leamatch.checks.antenna $(ANTENNA_CELLS)
+
 signoff: views
 	signoff run signoff/leamatch.toml
 
-test: unit check-layout signoff
+test: unit check-layout antenna signoff
 
 # cost of each non-ideality in the behavioural model, the table that doc/model.rst includes
 model-report: venv
