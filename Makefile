@@ -9,12 +9,12 @@ CELLS := cap_array_r5 cap_array_r4 cap_array_min_unit cap_array_max_unit \
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 GDS := $(CELLS:%=build/gds/%.gds)
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/transmission_gate.spice
 
 .DELETE_ON_ERROR:
-.PHONY: all venv layout netlist views extracted unit check-layout signoff test model-report clean
+.PHONY: all venv layout netlist views extracted unit check-layout characterise signoff test model-report clean
 
-all: signoff
+all: characterise signoff
 
 $(VENV)/installed: pyproject.toml
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
@@ -56,10 +56,18 @@ unit: extracted
 check-layout: layout
 	$(PYTHON) -m leamatch.checks.mos_layout
 
+# on-resistance and charge of the switch, on signoff's extracted netlist
+characterise: extracted
+	rm -rf build/runs/characterise
+	mkdir -p build/characterise
+	$(PYTHON) -m leamatch.measure.switch build/extracted/transmission_gate.spice build/runs/characterise \
+		> build/characterise/transmission_gate.txt
+	cat build/characterise/transmission_gate.txt
+
 signoff: views
 	signoff run signoff/leamatch.toml
 
-test: unit check-layout signoff
+test: unit check-layout characterise signoff
 
 # cost of each non-ideality in the behavioural model, the table that doc/model.rst includes
 model-report: venv
