@@ -14,9 +14,10 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .DELETE_ON_ERROR:
-.PHONY: all venv layout netlist views extracted unit check-layout antenna signoff test model-report clean
+.PHONY: all venv layout netlist views extracted unit check-layout antenna characterise signoff test \
+	model-report clean
 
-all: signoff
+all: characterise signoff
 
 $(VENV)/installed: pyproject.toml
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
@@ -62,10 +63,19 @@ check-layout: layout
 antenna: layout
 	$(PYTHON) -m leamatch.checks.antenna $(ANTENNA_CELLS)
 
+# on-resistance and charge of the switch, on signoff's extracted netlist
+characterise: extracted
+	rm -rf build/runs/characterise build/characterise
+	mkdir -p build/characterise
+	$(PYTHON) -m leamatch.measure.switch build/extracted/transmission_gate.spice build/runs/characterise \
+		> build/characterise/transmission_gate.part
+	mv build/characterise/transmission_gate.part build/characterise/transmission_gate.txt
+	cat build/characterise/transmission_gate.txt
+
 signoff: views
 	signoff run signoff/leamatch.toml
 
-test: unit check-layout antenna signoff
+test: unit check-layout antenna characterise signoff
 
 # cost of each non-ideality in the behavioural model, the table that doc/model.rst includes
 model-report: venv
