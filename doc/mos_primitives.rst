@@ -123,4 +123,4 @@ In ``make test`` (``signoff run signoff/leamatch.toml``) the three MOS cells pas
 
 signoff's LVS refuses a cell whose schematic holds no device, and a ring around an empty box holds only taps, which it counts as wires. The LVS items of ``ring_substrate`` and ``ring_nwell`` therefore stay on ``signoff/pending`` with a reason that starts with ``tool:``, and the ring check above stands in for them. The same rings inside the pair and the mirrors are compared by LVS there, through the dummy gates and the source rails that they tie.
 
-signoff does not run the kit's antenna rules, so ``make antenna`` (``python -m leamatch.checks.antenna CELL ...``) runs the kit's ``run_drc.py --antenna_only`` on the pair, both mirrors and the two rings, each in a run folder of its own under ``build/antenna``, and ``make test`` runs it. The check reads the deck's report itself. It fails a cell on any marker, naming the rule and its count, and on a run that did not complete, which covers a missing GDS or cell, a missing or unreadable report, a report without all 31 rule categories of a complete run and a non-zero exit of the deck. On the cells as built the deck finds nothing, in 4.0 to 4.9 s a cell on an idle machine, most of it the deck's start-up. In the tests an hv NMOS gate of 0.5 um2 on a Metal1 wire fails with ``Ant.b_Metal1`` at a ratio of 201 and passes at 199, because Ant.b allows less than 200, and the longer wire passes with a contacted n+ diffusion on its net, which the deck takes for a protection diode.
+signoff does not run the kit's antenna rules, so ``make antenna`` (``python -m leamatch.checks.antenna CELL ...``) runs the kit's ``run_drc.py --antenna_only`` on the pair, both mirrors, the two rings and the transmission gate (*Transmission gate*), each in a run folder of its own under ``build/antenna``, and ``make test`` runs it. The check reads the deck's report itself. It fails a cell on any marker, naming the rule and its count, and on a run that did not complete, which covers a missing GDS or cell, a missing or unreadable report, a report without all 31 rule categories of a complete run and a non-zero exit of the deck. On the cells as built the deck finds nothing, in 4.0 to 4.9 s a cell on an idle machine, most of it the deck's start-up. In the tests an hv NMOS gate of 0.5 um2 on a Metal1 wire fails with ``Ant.b_Metal1`` at a ratio of 201 and passes at 199, because Ant.b allows less than 200, and the longer wire passes with a contacted n+ diffusion on its net, which the deck takes for a protection diode.

@@ -118,7 +118,10 @@ def test_without_dummies(run_dir):
     copy = run_dir / "extracted_without_dummies.spice"
     assert without_dummies(CASES / "switch_extracted.spice", copy) == 4
     devices = [tokens for _, tokens in logical_lines(copy.read_text()) if tokens[:1] and tokens[0][0] == "x"]
-    assert len(devices) == 8 and not any(is_dummy(tokens) for tokens in devices)
+    dummies = [tokens for tokens in devices if is_dummy(tokens)]
+    assert len(devices) == 12 and len(dummies) == 4
+    assert all(tokens[2] == tokens[4] for tokens in dummies)
+    assert not any(tokens[2] == tokens[4] for tokens in devices if not is_dummy(tokens))
     with pytest.raises(SwitchError, match="no MOS with drain and source on b"):
         without_dummies(CASES / "switch_resistor.spice", run_dir / "resistor_without_dummies.spice")
 
@@ -127,7 +130,8 @@ def test_schematic_without_dummies(run_dir):
     run_dir.mkdir(parents=True)
     copy = run_dir / "schematic_without_dummies.spice"
     assert without_dummies(built("netlist", "netlist"), copy) == 2
-    assert "Xdummy" not in copy.read_text() and "Xmain_n" in copy.read_text()
+    text = copy.read_text()
+    assert "Xdummy_n b vss b vss" in text and "Xdummy_p b vdd b vdd" in text and "Xmain_n a clk b vss" in text
 
 
 # the extracted form has the schematic's devices one finger each, so its DC figures are the schematic's

@@ -216,12 +216,15 @@ def is_dummy(tokens):
 
 
 def without_dummies(netlist_path, copy_path):
-    """Write a copy of the netlist without the MOS devices of transmission_gate whose drain and
-    source are both on b, and return how many were left out."""
+    """Write a copy of the netlist in which every MOS of transmission_gate with drain and source
+    both on b has its gate on its body, and return how many there were. Such a dummy never turns
+    on, while its junctions and overlaps still load b, because Magic's extraction can put the
+    junction area of the whole net b on one dummy."""
     check_netlist(netlist_path)
     netlist_path = Path(netlist_path)
-    kept = [f"* {CELL} without its dummies, written by leamatch.measure.switch from {netlist_path.resolve()}"]
-    removed = 0
+    kept = [f"* {CELL} with its dummies held off, written by leamatch.measure.switch from "
+            f"{netlist_path.resolve()}"]
+    held = 0
     inside = False
     for lines, tokens in logical_lines(netlist_path.read_text()):
         if tokens[:2] == [".subckt", CELL]:
@@ -229,13 +232,17 @@ def without_dummies(netlist_path, copy_path):
         elif tokens[:1] == [".ends"]:
             inside = False
         elif inside and is_dummy(tokens):
-            removed += 1
-            continue
+            words = lines[0].split()
+            if len(words) < 5:
+                raise SwitchError(f"{netlist_path}: the nodes of {words[0]} run over more than one line")
+            words[2] = words[4]
+            lines = [" ".join(words)] + lines[1:]
+            held += 1
         kept.extend(lines)
-    if not removed:
+    if not held:
         raise SwitchError(f"{netlist_path}: no MOS with drain and source on b in .subckt {CELL}")
     Path(copy_path).write_text("\n".join(kept) + "\n")
-    return removed
+    return held
 
 
 # v(b) moves by a few mV on 0.5 pF while the difference is taken to well under 0.01 fC, so the
@@ -320,7 +327,7 @@ def characterise(netlist_path, run_dir, limits=LIMITS):
     for name, corner in corners.items():
         ron[name] = worst(*measure_ron(netlist_path, run_dir / f"ron_{name}", corner))
 
-    bare = run_dir / f"{CELL}_without_dummies.spice"
+    bare = run_dir / f"{CELL}_dummies_held_off.spice"
     without_dummies(netlist_path, bare)
     charge_with = measure_charge(netlist_path, run_dir / "charge_with_dummies", corners["tt"])
     charge_without = measure_charge(bare, run_dir / "charge_without_dummies", corners["tt"])

@@ -91,8 +91,8 @@ On a fresh machine two commands are enough.
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python dependencies into `.venv`, builds every view and runs `signoff run signoff/leamatch.toml` |
-| `make test` | everything CI does, which is the same build, the unit tests with pytest, the layout check of the MOS cells (`make check-layout`), the kit's antenna rules on them (`make antenna`) and the sign-off run |
+| `make` | installs the Python dependencies into `.venv`, builds every view, prints the switch's on-resistance and charge (`make characterise`) and runs `signoff run signoff/leamatch.toml` |
+| `make test` | everything CI does, which is the same build, the unit tests with pytest, the layout check of the MOS cells (`make check-layout`), the kit's antenna rules on them (`make antenna`), the switch's figures (`make characterise`) and the sign-off run |
 
 ngspice and xschem read the kit from `PDK`, and the Makefile sets `PDK=ihp-sg13g2` for them.
 
