@@ -247,18 +247,25 @@ def test_switch_without_dummies(tmp_path):
         mos_layout.check_switch(readback)
 
 
-def test_switch_full_size_dummies_fail(tmp_path, monkeypatch):
+def patch_rows(monkeypatch, change):
+    """The switch's rows as drawn, each island then changed as told."""
     original = transmission_gate.row_of
 
-    def doubled(half, w, l, fingers, dummies):
+    def patched(half, w, l, fingers, dummies):
         row = original(half, w, l, fingers, dummies)
-        island = row.islands[0]
+        change(row.islands[0], fingers)
+        return row
+
+    monkeypatch.setattr(transmission_gate, "row_of", patched)
+
+
+def test_switch_full_size_dummies_fail(tmp_path, monkeypatch):
+    def doubled(island, fingers):
         extra = fingers // 2
         island.fingers += [Finger(island.fingers[0].gate, island.fingers[0].side, dummy=True)] * extra
         island.columns += ["b"] * extra
-        return row
 
-    monkeypatch.setattr(transmission_gate, "row_of", doubled)
+    patch_rows(monkeypatch, doubled)
     readback = built_switch(tmp_path, "switch_full_dummies")
     with pytest.raises(LayoutCheckError, match="NMOS dummies have 16 um of width, half of the main 16 um is 8 um"):
         mos_layout.check_switch(readback)
@@ -273,15 +280,10 @@ def test_switch_dummies_on_the_main_phase_fail(tmp_path, monkeypatch):
 
 
 def test_switch_dummies_on_a_fail(tmp_path, monkeypatch):
-    original = transmission_gate.row_of
-
-    def swapped(half, w, l, fingers, dummies):
-        row = original(half, w, l, fingers, dummies)
-        island = row.islands[0]
+    def swapped(island, fingers):
         island.columns = ["a" if net == "b" else "b" for net in island.columns]
-        return row
 
-    monkeypatch.setattr(transmission_gate, "row_of", swapped)
+    patch_rows(monkeypatch, swapped)
     readback = built_switch(tmp_path, "switch_dummies_on_a")
     with pytest.raises(LayoutCheckError, match="neither main devices nor dummies on b, .*diffusions a and a"):
         mos_layout.check_switch(readback)
