@@ -330,7 +330,7 @@ def characterise(netlist_path, run_dir, limits=LIMITS):
     bare = run_dir / f"{CELL}_dummies_held_off.spice"
     without_dummies(netlist_path, bare)
     charge_with = measure_charge(netlist_path, run_dir / "charge_with_dummies", corners["tt"])
-    charge_without = measure_charge(bare, run_dir / "charge_without_dummies", corners["tt"])
+    charge_without = measure_charge(bare, run_dir / "charge_dummies_held_off", corners["tt"])
     return Characterisation(ron, charge_with, charge_without)
 
 
@@ -357,7 +357,7 @@ def main(argv=None):
     print(f"ron_limit_ohm = {RON_LIMIT:g}")
     for level in LEVELS:
         print(f"charge_{level_name(level)}_with_dummies_fc = {result.charge_with[level] * 1e15:.5g}")
-        print(f"charge_{level_name(level)}_without_dummies_fc = {result.charge_without[level] * 1e15:.5g}")
+        print(f"charge_{level_name(level)}_dummies_held_off_fc = {result.charge_without[level] * 1e15:.5g}")
 
     try:
         check_ron(result.ron["tt"][0], RON_LIMIT)
