@@ -111,3 +111,27 @@ def finite(name, value, error=NgspiceError):
     if not math.isfinite(value):
         raise error(f"{name} is {value}, not a finite figure")
     return value
+
+
+def read_columns(path, columns, error=NgspiceError):
+    """Rows of numbers from a wrdata file with wr_vecnames and wr_singlescale, under the header
+    columns; every value must be finite."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"ngspice wrote no sweep to {path}")
+    rows = path.read_text().splitlines()
+    if not rows or tuple(rows[0].split()) != tuple(columns):
+        raise error(f"{path}: expected columns {' '.join(columns)}")
+
+    values = []
+    for number, row in enumerate(rows[1:], 2):
+        try:
+            numbers = tuple(float(text) for text in row.split())
+        except ValueError:
+            numbers = ()
+        if len(numbers) != len(columns):
+            raise error(f"{path}:{number}: not {len(columns)} numbers: {row.strip()}")
+        for column, value in zip(columns, numbers):
+            finite(f"{column} at {path}:{number}", value, error)
+        values.append(numbers)
+    return values

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from leamatch.measure import check_within
-from leamatch.ngspice import NgspiceError, check_subckt, run_deck
+from leamatch.ngspice import NgspiceError, check_subckt, read_columns, run_deck
 
 
 DIVIDER = """\
@@ -178,3 +178,31 @@ def test_check_within_refuses_a_bad_reference():
         check_within(1.0, 0.0, 0.05, ValueError, "gm", "S", 1.0)
     with pytest.raises(ValueError, match="not a finite figure"):
         check_within(1.0, math.nan, 0.05, ValueError, "gm", "S", 1.0)
+
+
+# wrdata files
+
+def test_read_columns(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text(" v-sweep  current \n 0.3 1e-3\n 0.32 2.5e-3\n")
+    assert read_columns(path, ("v-sweep", "current")) == [(0.3, 1e-3), (0.32, 2.5e-3)]
+
+
+@pytest.mark.parametrize("text, words", [
+    ("v-sweep current\n0.3\n", ":2: not 2 numbers"),
+    ("v-sweep current\n0.3 1 2\n", ":2: not 2 numbers"),
+    ("v-sweep current\n0.3 1\n0.32 1.0e-3x\n", ":3: not 2 numbers"),
+    ("v-sweep current\n0.3 nan\n", "current at .*:2 is nan"),
+    ("v-sweep iout\n0.3 1\n", "expected columns v-sweep current"),
+    ("", "expected columns v-sweep current"),
+])
+def test_read_columns_refuses(tmp_path, text, words):
+    path = tmp_path / "sweep.txt"
+    path.write_text(text)
+    with pytest.raises(NgspiceError, match=words):
+        read_columns(path, ("v-sweep", "current"))
+
+
+def test_read_columns_missing_file(tmp_path):
+    with pytest.raises(NgspiceError, match="wrote no sweep"):
+        read_columns(tmp_path / "none.txt", ("v-sweep", "current"))

@@ -87,7 +87,7 @@ def test_bad_netlist_fails(case, error, words, run_dir, typical):
 
 
 @pytest.mark.parametrize("case, words", [("switch_sweep_absent.txt", "wrote no sweep"),
-                                         ("switch_sweep_garbled.txt", ":3: not two numbers")])
+                                         ("switch_sweep_garbled.txt", ":3: not 2 numbers")])
 def test_bad_sweep_fails(case, words):
     with pytest.raises(SwitchError, match=words):
         read_sweep(CASES / case)

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from leamatch.measure import check_within
-from leamatch.ngspice import NgspiceError, check_subckt, run_deck
+from leamatch.ngspice import NgspiceError, check_subckt, read_columns, run_deck
 from leamatch.ngspice import finite as ngspice_finite
 
 SUPPLY = 3.3
@@ -117,21 +117,8 @@ wrdata {sweep_file} out_rail iout
 
 def read_sweep(path):
     """Output voltage from the rail and output current, one pair per swept point."""
-    if not path.is_file():
-        raise MirrorError(f"ngspice wrote no sweep to {path}")
-    rows = path.read_text().splitlines()
-    if not rows or tuple(rows[0].split()) != SWEEP_COLUMNS:
-        raise MirrorError(f"{path}: expected columns {' '.join(SWEEP_COLUMNS)}")
-
-    voltages, currents = [], []
-    for number, row in enumerate(rows[1:], 2):
-        try:
-            _, voltage, current = (float(text) for text in row.split())
-        except ValueError:
-            raise MirrorError(f"{path}:{number}: not three numbers: {row.strip()}") from None
-        voltages.append(finite(f"swept voltage at {path}:{number}", voltage))
-        currents.append(finite(f"swept current at {path}:{number}", current))
-    return voltages, currents
+    rows = read_columns(path, SWEEP_COLUMNS, MirrorError)
+    return [row[1] for row in rows], [row[2] for row in rows]
 
 
 def sorted_sweep(voltages, currents):

@@ -7,7 +7,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from leamatch.ngspice import NgspiceError, check_subckt, run_deck
+from leamatch.ngspice import NgspiceError, check_subckt, read_columns, run_deck
 from leamatch.ngspice import finite as ngspice_finite
 
 CELL = "transmission_gate"
@@ -135,22 +135,8 @@ wrdata {sweep_file} current
 
 def read_sweep(path):
     """Signal voltages and the current from a to b, one pair per swept point."""
-    path = Path(path)
-    if not path.is_file():
-        raise SwitchError(f"ngspice wrote no sweep to {path}")
-    rows = path.read_text().splitlines()
-    if not rows or tuple(rows[0].split()) != SWEEP_COLUMNS:
-        raise SwitchError(f"{path}: expected columns {' '.join(SWEEP_COLUMNS)}")
-
-    voltages, currents = [], []
-    for number, row in enumerate(rows[1:], 2):
-        try:
-            voltage, current = (float(text) for text in row.split())
-        except ValueError:
-            raise SwitchError(f"{path}:{number}: not two numbers: {row.strip()}") from None
-        voltages.append(finite(f"swept voltage at {path}:{number}", voltage))
-        currents.append(finite(f"current at {path}:{number}", current))
-    return voltages, currents
+    rows = read_columns(path, SWEEP_COLUMNS, SwitchError)
+    return [row[0] for row in rows], [row[1] for row in rows]
 
 
 def measure_ron(netlist_path, run_dir, corner):
