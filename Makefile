@@ -14,8 +14,8 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .DELETE_ON_ERROR:
-.PHONY: all venv layout netlist views extracted unit check-layout antenna characterise signoff test \
-	model-report clean
+.PHONY: all venv layout netlist views extracted unit check-layout check-guards antenna characterise \
+	signoff test model-report clean
 
 all: characterise signoff
 
@@ -59,6 +59,10 @@ unit: extracted
 check-layout: layout
 	$(PYTHON) -m leamatch.checks.mos_layout
 
+# the rings and shields of layout/guards.toml, which RC extraction cannot see
+check-guards: layout
+	$(PYTHON) -m leamatch.checks.guards
+
 # the kit's antenna rules, which signoff does not run
 antenna: layout
 	$(PYTHON) -m leamatch.checks.antenna $(ANTENNA_CELLS)
@@ -75,7 +79,7 @@ characterise: extracted
 signoff: views
 	signoff run signoff/leamatch.toml
 
-test: unit check-layout antenna characterise signoff
+test: unit check-layout check-guards antenna characterise signoff
 
 # cost of each non-ideality in the behavioural model, the table that doc/model.rst includes
 model-report: venv

@@ -114,6 +114,30 @@ Checks
 
 ``make check-layout`` (``python -m leamatch.checks.mos_layout``) runs the same checks on the built cells, and ``make test`` runs it. The expected finger pattern is written in the check, apart from the generator. Two faults of ``signoff/leamatch.toml`` hold the check to what DRC and LVS cannot see. In one the pair's columns of A and B are drawn side by side, and in the other the mirror's reference units sit at one end of both mirror rows. Both layouts pass DRC and LVS, and the check must fail with "finger pattern" and "common centroid".
 
+The rings are also held to a committed list, because RC extraction sees neither a guard ring nor a shield. ``layout/guards.toml`` names for each cell the rings it must have, each with its kind, its net and what it must enclose (every NMOS or every PMOS Activ of the cell, or a box for the two ring cells), and the routes that must be shielded. ``leamatch/checks/guards.py`` reads the built GDS against it and prints one line for each failure, and ``make check-guards`` runs it in ``make test``. ``mos_layout`` calls the same ring check. A tap is any p+ Activ outside NWell (substrate) or n+ Activ inside NWell (n-well), so a tap butted against a device still counts. The message of a failed ring starts with or contains the words of the table, and each gap or stretch is named by its corners in um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - message
+     - the ring
+   * - ``missing substrate ring``, ``missing nwell ring``
+     - no closed tap ring of any kind lies around the target
+   * - ``open substrate ring``, ``open nwell ring``
+     - the Activ of the right kind would close if its gaps were bridged
+   * - ``wrong kind``
+     - a closed tap ring lies around the target, but some or all of it is of the other implant or well
+   * - ``does not enclose``
+     - part of the target lies outside the hole, or a transistor's Activ crosses the ring
+   * - ``not tied to NET``
+     - the taps reach no label of the ring's net
+   * - ``lacks Metal1``, ``no contact within 0.5 um``
+     - a stretch has no Metal1 over it, or a stretch of the centre line has no cut within 0.5 um
+
+A shielded route lists its nets (a differential pair is one group), their metal, the shield net and a distance. Every side of every wire must see metal of the same layer on the shield net or on another net of the group within that distance, measured square to the side. The ends of a wire (edges no longer than its width) are exempt. At a concave corner of a wire the stretch of side next to the corner looks along the channel of the side round the corner, so it passes as far as that channel is wide. The metal below must lie under every part of every wire on the shield net, and each shielded net must be one piece with no other label on it. The messages contain ``shield missing`` or ``plane missing`` with the place and length of the stretch, or ``open`` or ``short`` for the nets.
+
+The tests draw small cells with KLayout from the shapes in ``tests/cases/guards_shapes.toml`` and change one thing in each. A closed ring passes, and the same ring with a gap of one grid step (5 nm) fails, as does one without pSD. Contacts 1.16 um apart along the centre line pass, because that is the widest spacing at which every point is within 0.5 um of a cut, and 1.165 um fails. A shield exactly at the listed distance passes and one a grid step further out fails. A shield gap of one grid step, a floating shield and a plane missing under 1 um of route fail. A plane whose edges lie on the wire's edges passes, and one a grid step inside the wire fails.
+
 More planted faults are built by the tests into folders of their own and must fail: a swapped finger of the pair, a reference unit moved by one place in one mirror row, a ring with a 1 um gap, a stretch of ring without contacts and one without Metal1, and a ring on the wrong net. A request below a limit (a length below 0.45 um for sg13_hv_nmos or 0.40 um for sg13_hv_pmos, a width below 0.15 um or below what the rails need, zero fingers or units, an odd count where the pattern needs an even one, an unknown kit) raises an error that names the parameter and the limit, and nothing is written.
 
 Sign-off

@@ -4,7 +4,8 @@ import pytest
 
 from leamatch import magic
 from leamatch.checks import mos_layout
-from leamatch.checks.mos_layout import LayoutCheckError
+from leamatch.checks.guards import Ring, check_ring
+from leamatch.checks.readback import LayoutCheckError, Transistor
 from leamatch.kit import get_kit
 from leamatch.layout import Rect
 from leamatch.fingers import Finger
@@ -48,22 +49,21 @@ def test_mirror_common_centroid(cell, kind, rail):
     mos_layout.check_common_centroid(groups)
 
 
-@pytest.mark.parametrize("cell, kind, net", [("input_pair", "substrate", "vss"),
-                                              ("cascode_mirror", "substrate", "vss"),
-                                              ("cascode_mirror_p", "nwell", "vdd")])
-def test_devices_inside_closed_ring(cell, kind, net):
-    readback = built(cell)
-    mos_layout.check_ring(readback, kind, net, mos_layout.device_box(readback))
+@pytest.mark.parametrize("cell, kind, net, devices", [("input_pair", "substrate", "vss", "nmos"),
+                                                       ("cascode_mirror", "substrate", "vss", "nmos"),
+                                                       ("cascode_mirror_p", "nwell", "vdd", "pmos")])
+def test_devices_inside_closed_ring(cell, kind, net, devices):
+    check_ring(built(cell), Ring(kind, net, devices))
 
 
 @pytest.mark.parametrize("cell, kind, net", [("ring_substrate", "substrate", "vss"),
                                               ("ring_nwell", "nwell", "vdd")])
 def test_ring_cells_closed_around_ota_box(cell, kind, net):
     readback = built(cell)
-    mos_layout.check_ring(readback, kind, net, (0.0, 0.0, *guard_ring.OTA_BOX))
+    check_ring(readback, Ring(kind, net, (0.0, 0.0, *guard_ring.OTA_BOX)))
     other = "nwell" if kind == "substrate" else "substrate"
-    with pytest.raises(LayoutCheckError, match="no closed"):
-        mos_layout.check_ring(readback, other, net, (0.0, 0.0, *guard_ring.OTA_BOX))
+    with pytest.raises(LayoutCheckError, match="wrong kind"):
+        check_ring(readback, Ring(other, net, (0.0, 0.0, *guard_ring.OTA_BOX)))
 
 
 @pytest.mark.parametrize("cell, ring", [("input_pair", "substrate"), ("cascode_mirror", "substrate"),
@@ -141,28 +141,31 @@ def broken_ring(tmp_path, cell, damage):
     return mos_layout.read(gds, cell)
 
 
+RING_20 = Ring("substrate", "vss", (0.0, 0.0, 20.0, 20.0))
+
+
 def test_ring_with_gap_fails(tmp_path):
     readback = broken_ring(tmp_path, "ring_gap", {"psd", "psc", "m1"})
-    with pytest.raises(LayoutCheckError, match="no closed substrate ring"):
-        mos_layout.check_ring(readback, "substrate", "vss", (0.0, 0.0, 20.0, 20.0))
+    with pytest.raises(LayoutCheckError, match="open substrate ring: gap at \\(9.500, -0.600\\) to \\(10.500, 0.000\\)"):
+        check_ring(readback, RING_20)
 
 
 def test_ring_without_contacts_along_a_stretch_fails(tmp_path):
     readback = broken_ring(tmp_path, "ring_uncontacted", {"psc"})
-    with pytest.raises(LayoutCheckError, match="no contact within 0.5 um of \\(10"):
-        mos_layout.check_ring(readback, "substrate", "vss", (0.0, 0.0, 20.0, 20.0))
+    with pytest.raises(LayoutCheckError, match="no contact within 0.5 um of its centre line from \\(9.9"):
+        check_ring(readback, RING_20)
 
 
 def test_ring_without_metal1_along_a_stretch_fails(tmp_path):
     readback = broken_ring(tmp_path, "ring_bare", {"m1", "psc"})
-    with pytest.raises(LayoutCheckError, match="lacks Metal1 at \\(9.50"):
-        mos_layout.check_ring(readback, "substrate", "vss", (0.0, 0.0, 20.0, 20.0))
+    with pytest.raises(LayoutCheckError, match="lacks Metal1 from \\(9.500"):
+        check_ring(readback, RING_20)
 
 
 def test_ring_on_the_wrong_net_fails():
     readback = built("ring_substrate")
-    with pytest.raises(LayoutCheckError, match="not on vdd"):
-        mos_layout.check_ring(readback, "substrate", "vdd", (0.0, 0.0, *guard_ring.OTA_BOX))
+    with pytest.raises(LayoutCheckError, match="not tied to vdd: its taps are on vss"):
+        check_ring(readback, Ring("substrate", "vdd", (0.0, 0.0, *guard_ring.OTA_BOX)))
 
 
 def test_tie_distance_just_past_the_limit():
@@ -188,9 +191,9 @@ def test_missing_or_unlabelled_gds_fails(tmp_path):
 
 
 def test_common_centroid_picks_either_order():
-    a = [mos_layout.Transistor("NMOS", x, 0.0, 1.0, 1.0, "a", ("s", "d")) for x in (0.0, 3.0)]
-    b = [mos_layout.Transistor("NMOS", x, 0.0, 1.0, 1.0, "b", ("s", "d")) for x in (1.0, 2.0)]
-    c = [mos_layout.Transistor("NMOS", x, 0.0, 1.0, 1.0, "c", ("s", "d")) for x in (1.0, 3.0)]
+    a = [Transistor("NMOS", x, 0.0, 1.0, 1.0, "a", ("s", "d")) for x in (0.0, 3.0)]
+    b = [Transistor("NMOS", x, 0.0, 1.0, 1.0, "b", ("s", "d")) for x in (1.0, 2.0)]
+    c = [Transistor("NMOS", x, 0.0, 1.0, 1.0, "c", ("s", "d")) for x in (1.0, 3.0)]
     mos_layout.check_common_centroid({"a": a, "b": b})
     with pytest.raises(LayoutCheckError, match="c lies \\(\\+0.5000"):
         mos_layout.check_common_centroid({"a": a, "c": c})

@@ -6,6 +6,7 @@ from pathlib import Path
 
 from leamatch.checks import mos_layout
 from leamatch.checks.capacitor_array import check_gds
+from leamatch.checks.guards import Ring, check_ring
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -48,7 +49,7 @@ def test_readme_mos_example(tmp_path):
     mirror = mos_layout.read(gds / "my_mirror.gds", "my_mirror")
     assert {t.kind for t in mirror.transistors} == {"PMOS"}
     ring = mos_layout.read(gds / "my_ring.gds", "my_ring")
-    mos_layout.check_ring(ring, "substrate", "vss", (0.0, 0.0, 30.0, 20.0))
+    check_ring(ring, Ring("substrate", "vss", (0.0, 0.0, 30.0, 20.0)))
 
 
 def test_readme_switch_example(tmp_path):

@@ -1,158 +1,9 @@
 """Read MOS primitives back from their GDS: transistors with their nets and places, the finger
 pattern and centroids, the guard ring and the distance of every NMOS to a substrate tie."""
 
-import math
-from dataclasses import dataclass
-
-from leamatch.gds import GdsError, read_cell
+from leamatch.checks.guards import Ring, check_ring
+from leamatch.checks.readback import LayoutCheckError, read
 from leamatch.kit import get_kit
-
-LAYERS = {
-    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "via1": (19, 0),
-    "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0),
-    "psd": (14, 0), "nwell": (31, 0),
-}
-TEXTS = {"metal1": (8, 25), "metal3": (30, 25), "metal4": (50, 25)}
-STACK = ("metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4")
-
-# contacts along a ring: none of its centre line may be farther than this from a cut
-CONTACT_REACH = 0.5
-SAMPLE_STEP = 0.5
-
-
-class LayoutCheckError(AssertionError):
-    pass
-
-
-@dataclass
-class Transistor:
-    kind: str
-    x: float
-    y: float
-    w: float
-    l: float
-    gate: str
-    diffusions: tuple
-
-    def connects(self, gate, diffusions):
-        return self.gate == gate and sorted(self.diffusions) == sorted(diffusions)
-
-
-@dataclass
-class Readback:
-    transistors: list
-    taps: dict          # "substrate" or "nwell" -> kdb.Region of tap Activ, in database units
-    metal1: object
-    cont: object
-    nmos_activ: object
-    pmos_activ: object
-    tap_nets: dict      # "substrate" or "nwell" -> set of net names on the taps
-    dbu: float
-    extraction: object = None   # the regions above live in its store
-
-
-def point_inside(polygon):
-    piece = polygon.decompose_convex()[0]
-    return piece.bbox().center()
-
-
-def read(gds, cell):
-    """Transistors, taps and their nets, from the flattened cell and the labels of its top level."""
-    import klayout.db as kdb
-
-    try:
-        layout, top = read_cell(gds, cell)
-    except GdsError as err:
-        raise LayoutCheckError(str(err)) from None
-
-    # labels of the top cell alone; the generator's device cells carry labels of their own
-    labels = []
-    for metal, (layer, datatype) in TEXTS.items():
-        index = layout.find_layer(layer, datatype)
-        if index is None:
-            continue
-        for shape in top.shapes(index).each():
-            if shape.is_text():
-                labels.append((metal, shape.text_string, shape.text.x, shape.text.y))
-    if not labels:
-        raise LayoutCheckError(f"{gds}: {cell} has no net labels")
-    top.flatten(-1, True)
-
-    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
-    layers = {}
-    for name, (layer, datatype) in LAYERS.items():
-        index = layout.find_layer(layer, datatype)
-        if index is None:
-            index = layout.insert_layer(kdb.LayerInfo(layer, datatype))
-        layers[name] = l2n.make_polygon_layer(index, name)
-
-    activ, poly, psd, nwell = layers["activ"], layers["gatpoly"], layers["psd"], layers["nwell"]
-    gate = activ & poly
-    transistor_activ = activ.interacting(gate)
-    tap = activ - transistor_activ
-    nsd = transistor_activ - poly - psd - nwell
-    psd_fet = (transistor_activ - poly) & psd & nwell
-    ngate, pgate = gate - nwell, gate & nwell
-    substrate_tap = (tap & psd) - nwell
-    nwell_tap = (tap - psd) & nwell
-    for name, layer in (("nsd", nsd), ("psd_fet", psd_fet), ("ngate", ngate), ("pgate", pgate),
-                        ("substrate_tap", substrate_tap), ("nwell_tap", nwell_tap)):
-        l2n.register(layer, name)
-
-    l2n.extract_devices(kdb.DeviceExtractorMOS3Transistor("NMOS"), {"SD": nsd, "G": ngate, "P": poly})
-    l2n.extract_devices(kdb.DeviceExtractorMOS3Transistor("PMOS"), {"SD": psd_fet, "G": pgate, "P": poly})
-
-    for conductor in (poly, nsd, psd_fet, substrate_tap, nwell_tap):
-        l2n.connect(conductor)
-        l2n.connect(conductor, layers["cont"])
-    l2n.connect(layers["cont"])
-    l2n.connect(layers["cont"], layers["metal1"])
-    for lower, upper in zip(STACK, STACK[1:]):
-        l2n.connect(layers[lower])
-        l2n.connect(layers[lower], layers[upper])
-    l2n.connect(layers["metal4"])
-    l2n.extract_netlist()
-
-    dbu = layout.dbu
-    names = {}
-    for metal, text, x, y in labels:
-        net = l2n.probe_net(layers[metal], kdb.Point(x, y))
-        if net is None:
-            raise LayoutCheckError(f"{gds}: label {text} lies on no {metal}")
-        if names.get(net.cluster_id, text) != text:
-            raise LayoutCheckError(f"{gds}: labels {names[net.cluster_id]} and {text} name one net")
-        names[net.cluster_id] = text
-
-    def net_name(net):
-        return names.get(net.cluster_id, f"?{net.cluster_id}") if net is not None else "?open"
-
-    circuit = l2n.netlist().circuit_by_name(cell) or next(l2n.netlist().each_circuit_top_down())
-    transistors = []
-    for device in circuit.each_device():
-        box = device.trans.disp
-        transistors.append(Transistor(
-            kind=device.device_class().name, x=round(box.x, 4), y=round(box.y, 4),
-            w=round(device.parameter("W"), 4), l=round(device.parameter("L"), 4),
-            gate=net_name(device.net_for_terminal("G")),
-            diffusions=(net_name(device.net_for_terminal("S")), net_name(device.net_for_terminal("D")))))
-
-    tap_nets = {}
-    for kind, layer in (("substrate", substrate_tap), ("nwell", nwell_tap)):
-        nets = set()
-        for polygon in layer.merged().each():
-            net = l2n.probe_net(layer, point_inside(polygon))
-            nets.add(net_name(net))
-        tap_nets[kind] = nets
-
-    return Readback(
-        transistors=sorted(transistors, key=lambda t: (t.y, t.x)),
-        taps={"substrate": substrate_tap.merged(),
-              "nwell": nwell_tap.merged()},
-        metal1=layers["metal1"].merged(),
-        cont=layers["cont"],
-        nmos_activ=transistor_activ.merged() - nwell,
-        pmos_activ=transistor_activ.merged() & nwell,
-        tap_nets=tap_nets, dbu=dbu, extraction=l2n)
 
 
 # finger pattern and centroids
@@ -195,56 +46,7 @@ def members(readback, gate, diffusions, kind="NMOS"):
     return [t for t in readback.transistors if t.kind == kind and t.connects(gate, diffusions)]
 
 
-# guard ring
-
-def hole_box(polygon, index):
-    import klayout.db as kdb
-
-    return kdb.Polygon(list(polygon.each_point_hole(index))).bbox()
-
-
-def check_ring(readback, kind, net, inside):
-    """A closed ring of taps of the kind around the box inside (x0, y0, x1, y1 in um), under
-    Metal1 over its whole length, with a contact near every point of its centre line and the
-    net's label."""
-    import klayout.db as kdb
-
-    dbu = readback.dbu
-    x0, y0, x1, y1 = (round(v / dbu) for v in inside)
-    closed = [p for p in readback.taps[kind].each()
-              if any(hole_box(p, h).contains(kdb.Point(x0, y0)) and hole_box(p, h).contains(kdb.Point(x1, y1))
-                     for h in range(p.holes()))]
-    if not closed:
-        raise LayoutCheckError(f"ring: no closed {kind} ring around ({inside[0]:.2f}, {inside[1]:.2f}) "
-                               f"to ({inside[2]:.2f}, {inside[3]:.2f}) um")
-    ring = closed[0]
-    uncovered = kdb.Region(ring) - readback.metal1
-    if not uncovered.is_empty():
-        box = uncovered.bbox()
-        raise LayoutCheckError(f"ring: the {kind} ring lacks Metal1 at ({box.left * dbu:.2f}, "
-                               f"{box.bottom * dbu:.2f}) um")
-
-    hull = ring.bbox()
-    hole = hole_box(ring, 0)
-    left, right = (hull.left + hole.left) / 2, (hull.right + hole.right) / 2
-    bottom, top = (hull.bottom + hole.bottom) / 2, (hull.top + hole.top) / 2
-    reach = round(CONTACT_REACH / dbu)
-    step = SAMPLE_STEP / dbu
-    corners = [(left, bottom), (right, bottom), (right, top), (left, top), (left, bottom)]
-    for (ax, ay), (bx, by) in zip(corners, corners[1:]):
-        count = max(1, math.ceil(math.hypot(bx - ax, by - ay) / step))
-        for k in range(count + 1):
-            x = round(ax + (bx - ax) * k / count)
-            y = round(ay + (by - ay) * k / count)
-            probe = kdb.Region(kdb.Box(x - reach, y - reach, x + reach, y + reach))
-            if readback.cont.interacting(probe).is_empty():
-                raise LayoutCheckError(f"ring: no contact within {CONTACT_REACH} um of "
-                                       f"({x * dbu:.2f}, {y * dbu:.2f}) um on the {kind} ring")
-    if net not in readback.tap_nets[kind]:
-        raise LayoutCheckError(f"ring: the {kind} taps are on {sorted(readback.tap_nets[kind])}, "
-                               f"not on {net}")
-    return ring
-
+# tie distance
 
 def check_tie_distance(readback, limit, ring="substrate"):
     """Every part of every NMOS Activ within limit um of a substrate tap (LU.b), or of every PMOS
@@ -266,12 +68,7 @@ def check_tie_distance(readback, limit, ring="substrate"):
 # transmission gate
 
 SWITCH_PHASES = {"NMOS": ("clk", "clkb"), "PMOS": ("clkb", "clk")}    # main gate, dummy gate
-SWITCH_RINGS = {"NMOS": ("substrate", "vss"), "PMOS": ("nwell", "vdd")}
-
-
-def box_of(transistors):
-    return (min(t.x for t in transistors), min(t.y for t in transistors),
-            max(t.x for t in transistors), max(t.y for t in transistors))
+SWITCH_RINGS = {"NMOS": Ring("substrate", "vss", "nmos"), "PMOS": Ring("nwell", "vdd", "pmos")}
 
 
 def describe(transistor):
@@ -304,7 +101,7 @@ def check_switch(readback, dummies=True, tolerance=0.01):
         if len(lengths) > 1:
             raise LayoutCheckError(f"dummies: the {kind} devices have lengths {sorted(lengths)} um, "
                                    f"the dummies must have the main length")
-        check_ring(readback, *SWITCH_RINGS[kind], box_of(main + dummy))
+        check_ring(readback, SWITCH_RINGS[kind])
     check_tie_distance(readback, TIE_DISTANCE, "substrate")
     check_tie_distance(readback, TIE_DISTANCE, "nwell")
 
@@ -315,12 +112,6 @@ PAIR_LETTERS = {"ga": "A", "gb": "B", "vss": "D"}
 MIRRORS = {"cascode_mirror": ("NMOS", "vss", "substrate"), "cascode_mirror_p": ("PMOS", "vdd", "nwell")}
 RINGS = {"ring_substrate": ("substrate", "vss"), "ring_nwell": ("nwell", "vdd")}
 TIE_DISTANCE = get_kit("ihp-sg13g2").substrate_tie_distance_max
-
-
-def device_box(readback):
-    xs = [t.x for t in readback.transistors]
-    ys = [t.y for t in readback.transistors]
-    return (min(xs), min(ys), max(xs), max(ys))
 
 
 def mirror_groups(readback, kind="NMOS", rail="vss"):
@@ -340,13 +131,13 @@ def check_pair(readback, fingers):
     check_pattern(readback, PAIR_LETTERS, pair_pattern(fingers))
     check_common_centroid({"A": members(readback, "ga", ("s", "da")),
                            "B": members(readback, "gb", ("s", "db"))})
-    check_ring(readback, "substrate", "vss", device_box(readback))
+    check_ring(readback, Ring("substrate", "vss", "nmos"))
     check_tie_distance(readback, TIE_DISTANCE)
 
 
 def check_mirror(readback, kind, rail, ring):
     check_common_centroid(mirror_groups(readback, kind, rail))
-    check_ring(readback, ring, rail, device_box(readback))
+    check_ring(readback, Ring(ring, rail, kind.lower()))
     check_tie_distance(readback, TIE_DISTANCE, ring)
 
 
@@ -363,7 +154,7 @@ def main(argv=None):
     checks = [("input_pair", lambda r: check_pair(r, input_pair.PLAN["fingers"])),
               ("transmission_gate", check_switch)]
     checks += [(cell, lambda r, spec=spec: check_mirror(r, *spec)) for cell, spec in MIRRORS.items()]
-    checks += [(cell, lambda r, spec=spec: check_ring(r, *spec, (0.0, 0.0, *guard_ring.OTA_BOX)))
+    checks += [(cell, lambda r, spec=spec: check_ring(r, Ring(*spec, (0.0, 0.0, *guard_ring.OTA_BOX))))
                for cell, spec in RINGS.items()]
     failed = 0
     for cell, check in checks:

@@ -1,0 +1,2 @@
+[input_pair]
+rings = [{ kind = "substrate", net = "vss", encloses = "nmos" }

@@ -1,0 +1,2 @@
+[input_pair]
+rings = [{ kind = "pwell", net = "vss", encloses = "nmos" }]

@@ -92,7 +92,7 @@ On a fresh machine two commands are enough.
 | command | what it does |
 |---|---|
 | `make` | installs the Python dependencies into `.venv`, builds every view, prints the switch's on-resistance and charge (`make characterise`) and runs `signoff run signoff/leamatch.toml` |
-| `make test` | everything CI does, which is the same build, the unit tests with pytest, the layout check of the MOS cells (`make check-layout`), the kit's antenna rules on them (`make antenna`), the switch's figures (`make characterise`) and the sign-off run |
+| `make test` | everything CI does, which is the same build, the unit tests with pytest, the layout check of the MOS cells (`make check-layout`), the kit's antenna rules on them (`make antenna`), the guard rings and shields of `layout/guards.toml` (`make check-guards`), the switch's figures (`make characterise`) and the sign-off run |
 
 ngspice and xschem read the kit from `PDK`, and the Makefile sets `PDK=ihp-sg13g2` for them.
 
@@ -118,6 +118,7 @@ DRC is the kit's KLayout deck, run by signoff. LVS is signoff's own check, in wh
 | `leamatch/checks/` | our own checks of built views, such as the common-centroid check of an array's GDS |
 | `leamatch/measure/` | measurements on extracted netlists, such as the capacitor read-out of an array |
 | `leamatch/model/` | the behavioural model of the modulator, its SNDR estimator and the report of its figures |
+| `layout/guards.toml` | the guard rings and shields that each cell must have |
 | `xschem/` | schematics |
 | `signoff/leamatch.toml` | the sign-off configuration |
 | `signoff/leamatch.limits.toml` | the specification, copied unchanged from the locked file |
