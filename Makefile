@@ -5,7 +5,8 @@ SHELL := /bin/bash
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 CELLS := cap_array_r5 cap_array_r4 cap_array_min_unit cap_array_max_unit \
-	input_pair cascode_mirror cascode_mirror_p ring_substrate ring_nwell transmission_gate
+	input_pair cascode_mirror cascode_mirror_p ring_substrate ring_nwell transmission_gate \
+	shielded_route
 # cells for the kit's antenna deck: every cell with MOS gates, and the rings, which hold none but cost little
 ANTENNA_CELLS := input_pair cascode_mirror cascode_mirror_p ring_substrate ring_nwell transmission_gate
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -63,14 +64,17 @@ check-layout: layout
 antenna: layout
 	$(PYTHON) -m leamatch.checks.antenna $(ANTENNA_CELLS)
 
-# on-resistance and charge of the switch, on signoff's extracted netlist
+# on-resistance and charge of the switch and the route's capacitance, on signoff's extracted netlists
 characterise: extracted
 	rm -rf build/runs/characterise build/characterise
 	mkdir -p build/characterise
 	$(PYTHON) -m leamatch.measure.switch build/extracted/transmission_gate.spice build/runs/characterise \
 		> build/characterise/transmission_gate.part
 	mv build/characterise/transmission_gate.part build/characterise/transmission_gate.txt
-	cat build/characterise/transmission_gate.txt
+	$(PYTHON) -m leamatch.measure.route_caps build/extracted/shielded_route.spice \
+		> build/characterise/shielded_route.part
+	mv build/characterise/shielded_route.part build/characterise/shielded_route.txt
+	cat build/characterise/transmission_gate.txt build/characterise/shielded_route.txt
 
 signoff: views
 	signoff run signoff/leamatch.toml

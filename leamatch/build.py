@@ -4,7 +4,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from leamatch.primitives import capacitor_array, cascode_mirror, guard_ring, input_pair, transmission_gate
+from leamatch.primitives import (capacitor_array, cascode_mirror, guard_ring, input_pair, shielded_route,
+                                 transmission_gate)
 
 ARRAYS = {name: {"counts": counts, "matched": capacitor_array.PATH_MATCHED}
           for name, counts in capacitor_array.RESONATOR_ARRAYS.items()}
@@ -18,6 +19,7 @@ MOS_CELLS = {
     "ring_substrate": lambda build: guard_ring.build("ring_substrate", "substrate", build_dir=build),
     "ring_nwell": lambda build: guard_ring.build("ring_nwell", "nwell", build_dir=build),
     "transmission_gate": lambda build: transmission_gate.build("transmission_gate", build_dir=build),
+    "shielded_route": lambda build: shielded_route.build("shielded_route", build_dir=build),
 }
 
 CELLS = [*ARRAYS, *MOS_CELLS]

@@ -28,6 +28,7 @@ class Kit:
     metal_area_min: float = 0.144        # Mn.d, um2
     metal_space_min: float = 0.21        # Mn.b
     metal_space_mid: float = 0.24        # Mn.e, a line over 0.39 um wide with 1 um of run
+    metal_mid_width: float = 0.39        # Mn.e
     metal_space_wide: float = 0.60       # Mn.f, a line over 10 um wide with 10 um of run
     metal_wide_width: float = 10.0       # Mn.f
     metal_width_no_slit: float = 30.0    # Slt.c

@@ -2,14 +2,18 @@ import pytest
 
 from leamatch import fingers
 from leamatch.kit import KitError, get_kit
-from leamatch.primitives import cascode_mirror, guard_ring, input_pair, transmission_gate
+from leamatch.primitives import cascode_mirror, guard_ring, input_pair, shielded_route, transmission_gate
 
 KIT = get_kit("ihp-sg13g2")
 RING_BOX = (0.0, 0.0, 10.0, 10.0)
 
-PRIMITIVES = {"pair": input_pair, "mirror": cascode_mirror, "ring": guard_ring, "switch": transmission_gate}
+PRIMITIVES = {"pair": input_pair, "mirror": cascode_mirror, "ring": guard_ring, "switch": transmission_gate,
+              "route": shielded_route}
 ERRORS = {"pair": input_pair.RequestError, "mirror": cascode_mirror.RequestError, "ring": guard_ring.RingError,
-          "switch": transmission_gate.RequestError}
+          "switch": transmission_gate.RequestError, "route": shielded_route.RouteError}
+# the narrowest route that the rules allow: 1.61 um from shield edge to shield edge
+NARROW = {"width": 0.2, "space": 0.21, "shield_width": 0.29}
+BENT = ((0.0, 0.0), (10.0, 0.0), (10.0, 10.0))
 BUILD_DEFAULTS = {"ring": {"kind": "substrate"}}
 
 
@@ -40,6 +44,12 @@ def draw(primitive, **change):
     ("switch", {"fingers": 2, "dummies": False}),
     ("switch", {"w_n": 36.96, "fingers": 40}),
     ("switch", {"w_p": 35.165, "fingers": 40}),
+    ("route", NARROW),
+    ("route", {**NARROW, "path": ((0.0, 0.0), (1.61, 0.0), (1.61, 1.61), (3.22, 1.61))}),
+    ("route", {"width": 0.2, "space": 0.24, "shield_width": 0.395}),
+    ("route", {"width": 0.395, "space": 0.24, "shield_width": 0.29}),
+    ("route", {"path": BENT, "metal": "metal2"}),
+    ("route", {"path": BENT, "metal": "metal5"}),
 ])
 def test_accepted(primitive, change):
     assert draw(primitive, **change).shapes
@@ -113,6 +123,27 @@ def test_pair_width_limit_is_three_rails():
     ("switch", {"kit": "nokit"}, "kit", ("'nokit'", "ihp-sg13g2")),
     ("switch", {"cell": "2switch"}, "cell", ("starting with a letter",)),
     ("switch", {"cell": "a-b"}, "cell", ("letters, digits and underscores",)),
+    ("route", {"path": ((0.0, 0.0), (10.0, 5.0))}, "path", ("segment 1", "diagonal")),
+    ("route", {"path": ((0.0, 0.0), (10.0, 0.0), (20.0, 5.0))}, "path", ("segment 2", "diagonal")),
+    ("route", {"path": ((0.0, 0.0),)}, "path", ("at least two points",)),
+    ("route", {"path": ()}, "path", ("at least two points",)),
+    ("route", {"path": ((0.0, 0.0), (10.0, 0.0), (5.0, 0.0))}, "path", ("back on itself",)),
+    ("route", {"path": ((0.0, 0.0), (10.0, 0.0), (10.0, 10.0), (10.0, 0.0))}, "path", ("back on itself",)),
+    ("route", {**NARROW, "path": ((0.0, 0.0), (1.605, 0.0), (1.605, 5.0))}, "path",
+     ("segment 1", "1.605 um", "1.61 um")),
+    ("route", {"path": ((0.0, 0.0), (10.002, 0.0))}, "path", ("0.005 um grid",)),
+    ("route", {"path": ((0.0, 0.0), (10.0,))}, "path", ("not a point",)),
+    ("route", {"width": 0.195}, "width", ("0.20 um", "Mn.a")),
+    ("route", {"width": 0.302}, "width", ("0.005 um grid",)),
+    ("route", {**NARROW, "space": 0.205}, "space", ("0.21 um", "Mn.b")),
+    ("route", {"width": 0.2, "space": 0.23, "shield_width": 0.4}, "space", ("0.24 um", "Mn.e")),
+    ("route", {"width": 0.4, "space": 0.23, "shield_width": 0.29}, "space", ("0.24 um", "Mn.e")),
+    ("route", {"space": 0.605}, "space", ("0.01 um steps",)),
+    ("route", {"shield_width": 0.285}, "shield_width", ("0.29 um", "via strip")),
+    ("route", {"metal": "metal1"}, "metal", ("metal2, metal3, metal4, metal5",)),
+    ("route", {"width": "wide"}, "width", ("not a length",)),
+    ("route", {"kit": "nokit"}, "kit", ("'nokit'", "ihp-sg13g2")),
+    ("route", {"cell": "2route"}, "cell", ("starting with a letter",)),
 ])
 def test_refused(primitive, change, parameter, words, tmp_path):
     arguments = {"cell": "bad", **BUILD_DEFAULTS.get(primitive, {}), **change}

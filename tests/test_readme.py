@@ -58,3 +58,18 @@ def test_readme_switch_example(tmp_path):
     gds = tmp_path / "build" / "gds"
     mos_layout.check_switch(mos_layout.read(gds / "my_switch.gds", "my_switch"), dummies=False)
     mos_layout.check_switch(mos_layout.read(gds / "transmission_gate.gds", "transmission_gate"))
+
+
+def test_readme_route_example(tmp_path):
+    import klayout.db as kdb
+
+    result = run_block(readme_block("shielded_route"), tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == "150.0 ['sa', 'sb', 'vss'] build/gds/my_route.gds\n"
+    gds = tmp_path / "build" / "gds"
+    layout = kdb.Layout()
+    layout.read(str(gds / "my_route.gds"))
+    metal3 = kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(30, 0))).merged()
+    metal2 = kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(10, 0))).merged()
+    assert not metal3.is_empty() and (metal3 - metal2).is_empty()
+    assert (gds / "shielded_route.gds").is_file()

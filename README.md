@@ -2,7 +2,7 @@
 
 leamatch is a Python library of layout primitives for the 3.3 V devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos and cap_cmim). We prove it on a real block, the double-delay, single-OTA, double-sampled switched-capacitor resonator of a 10.7 MHz bandpass delta-sigma modulator, together with its fully differential OTA and CMFB. The modulator shares its chip with a digital decimator, so supply rejection is the figure that matters most.
 
-A primitive is a Python function that writes a Magic Tcl script, and Magic in batch turns the script into GDS. The schematics and testbenches are drawn in xschem and simulated with ngspice on the kit's models. The first cells built are the two capacitor arrays of the resonator, `cap_array_r5` and `cap_array_r4`, and two arrays of the smallest and largest unit that the generator draws, `cap_array_min_unit` and `cap_array_max_unit`. The OTA's input pair (`input_pair`), its tail mirror (`cascode_mirror`, with a PMOS variant `cascode_mirror_p`) and the two guard rings (`ring_substrate` and `ring_nwell`) follow, and then the resonator's switch (`transmission_gate`). The documents in `doc/` describe the resonator as planned, the built cells and the reviews of the plan.
+A primitive is a Python function that writes a Magic Tcl script, and Magic in batch turns the script into GDS. The schematics and testbenches are drawn in xschem and simulated with ngspice on the kit's models. The first cells built are the two capacitor arrays of the resonator, `cap_array_r5` and `cap_array_r4`, and two arrays of the smallest and largest unit that the generator draws, `cap_array_min_unit` and `cap_array_max_unit`. The OTA's input pair (`input_pair`), its tail mirror (`cascode_mirror`, with a PMOS variant `cascode_mirror_p`) and the two guard rings (`ring_substrate` and `ring_nwell`) follow, and then the resonator's switch (`transmission_gate`) and the shielded route of its summing nodes (`shielded_route`). The documents in `doc/` describe the resonator as planned, the built cells and the reviews of the plan.
 
 ## Building an array of your own
 
@@ -56,6 +56,21 @@ print([port.name for port in switch.ports], len(small.devices), len(switch.devic
 
 `w_n` and `w_p` are the finger widths of the NMOS and the PMOS, `l_n` and `l_p` their lengths, and `fingers` the count of each main device (even, so that both ends of a row are on `b`). The dummies take half as many fingers of the same size. The NMOS gate is `clk` and the PMOS gate `clkb`, and the cell has the ports `a`, `b`, `clk`, `clkb`, `vdd` and `vss`. `doc/switches.rst` describes the cell, its sizing and its measured on-resistance and charge.
 
+## Shielded routes
+
+A summing-node pair leaves the capacitor array on a shielded route: two wires on one metal along a Manhattan path, with a `vss` shield beside the pair on each side and a `vss` plane under it on the metal below, tied to the shields by via strips along their length. Here a short one with a single bend, on Metal3 over a Metal2 plane, and the resonator's own:
+
+```python
+from leamatch.primitives import shielded_route
+
+short, short_gds = shielded_route.build("my_route", path=[(0, 0), (40, 0), (40, 25)], metal="metal3",
+                                        width=0.4, space=0.6)
+route, route_gds = shielded_route.build("shielded_route")
+print(shielded_route.length(shielded_route.PLAN["path"]), [port.name for port in route.ports], short_gds)
+```
+
+`path` gives the points of the centre line between the two wires in um, `width` the width of each wire, `space` every space (between the wires, and from each wire to its shield) and `shield_width` the width of each shield. The wires are `sa`, on the left of the path's direction, and `sb`; both are ports at the first point and are labelled again at the last. The resonator's route is 150 um long with two bends, 0.3 um wires at 1.0 um spaces on Metal4 over a Metal3 plane. `doc/routes.rst` describes the cell and its capacitance.
+
 ## The modulator model
 
 The behavioural model of the fourth-order modulator gives the peak SNDR for a set of OTA, capacitor, noise and clock figures. From Python, with the OTA at the gain row's limit, the clock's jitter requirement and kT/C noise:
@@ -108,7 +123,7 @@ DRC is the kit's KLayout deck, run by signoff. LVS is signoff's own check, in wh
 |---|---|
 | `leamatch/kit.py` | the kit's numbers that the generators use, each with the name of its DRC rule |
 | `leamatch/magic.py` | runs Magic in batch on a rendered script |
-| `leamatch/primitives/` | one module for each primitive: `capacitor_array`, `input_pair`, `cascode_mirror`, `guard_ring` and `transmission_gate` |
+| `leamatch/primitives/` | one module for each primitive: `capacitor_array`, `input_pair`, `cascode_mirror`, `guard_ring`, `transmission_gate` and `shielded_route` |
 | `leamatch/fingers.py` | rows of generator fingers with their gate contacts and rails, which the MOS primitives share |
 | `leamatch/layout.py` | shapes, devices and ports of a generated cell |
 | `leamatch/templates/` | jinja2 templates of the Magic scripts |
