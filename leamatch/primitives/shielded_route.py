@@ -79,9 +79,34 @@ def check_request(path, metal, width, space, shield_width, kit):
         if length < across - 1e-9:
             raise RouteError(f"path: segment {k} from {tuple(a)} to {tuple(b)} is {length:g} um long, "
                              f"below the {across:g} um width of the route")
-    for k, (u, v) in enumerate(zip(directions(path), directions(path)[1:]), 2):
+    units = directions(path)
+    for k, (u, v) in enumerate(zip(units, units[1:]), 2):
         if u[0] * v[0] + u[1] * v[1] < 0:
             raise RouteError(f"path: point {k} at {tuple(path[k - 1])} turns the route back on itself")
+
+    # segments that are not neighbours keep the wide-metal space; the legs of an S-bend are
+    # joined by its middle segment
+    outer = bands(width, space, shield_width)["plane"]
+    boxes = band_boxes([tuple(point) for point in path], *outer)
+    for i in range(len(boxes)):
+        for j in range(i + 2, len(boxes)):
+            if j == i + 2 and turn(units[i], units[i + 1]) != turn(units[i + 1], units[i + 2]):
+                continue
+            gap = box_distance(boxes[i], boxes[j])
+            if gap < kit.metal_space_mid - 1e-9:
+                raise RouteError(f"path: segment {j + 1} comes within {gap:.3f} um of segment {i + 1}, "
+                                 f"below the {kit.metal_space_mid:.2f} um space of {name} (Mn.e)")
+
+
+def turn(u, v):
+    """+1 for a left turn from u to v, -1 for a right one."""
+    return 1 if u[0] * v[1] - u[1] * v[0] > 0 else -1
+
+
+def box_distance(a, b):
+    dx = max(b[0] - a[2], a[0] - b[2], 0.0)
+    dy = max(b[1] - a[3], a[1] - b[3], 0.0)
+    return math.hypot(dx, dy)
 
 
 def route_width(width, space, shield_width):
