@@ -75,3 +75,5 @@ LVS
 ---
 
 signoff's LVS refuses a cell whose schematic holds no device, and a route holds only wires, so the cell's LVS item stays in ``signoff/pending`` with a reason starting ``tool:``. The schematic ``xschem/shielded_route.sch`` has the three ports alone.
+
+In its place the guard check (``make check-guards``, described in the MOS primitives document under *Checks*) reads the route back from the GDS against ``layout/guards.toml``. ``sa`` and ``sb`` must each be one net from the port at the first point to the label at the last, no two labels may share a net, every side of both wires must see a shield on ``vss`` or the other wire within 1.0 um, and Metal3 on ``vss`` must lie under every part of both wires. The fault ``shield_removed`` of ``signoff/leamatch.toml`` leaves 10 um of the plane out under the first segment, and the check must fail it with "plane missing". The faults ``ring_substrate_removed`` and ``ring_nwell_removed`` do the same for the substrate ring of ``input_pair`` and the n-well ring of ``transmission_gate``, which must fail with "missing substrate ring" and "missing nwell ring".
