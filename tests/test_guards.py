@@ -14,7 +14,7 @@ SHAPES = tomllib.loads((CASES / "guards_shapes.toml").read_text())
 RINGS = load(CASES / "guards_ring.toml")
 ROUTES = load(CASES / "guards_route.toml")
 BUILT = ["input_pair", "cascode_mirror", "cascode_mirror_p", "transmission_gate", "ring_substrate",
-         "ring_nwell"]
+         "ring_nwell", "shielded_route"]
 
 
 def dbu(value):
@@ -375,8 +375,12 @@ def test_garbled_list_fails(case, words, capsys):
 
 
 def test_project_list():
+    from leamatch.build import MOS_CELLS
+
     listed = load(ROOT / "layout" / "guards.toml")
-    assert set(BUILT) | {"shielded_route"} == set(listed)
+    assert set(BUILT) == set(listed)
+    unlisted = set(MOS_CELLS) - set(listed)
+    assert not unlisted, f"{sorted(unlisted)} must be listed in layout/guards.toml"
     assert listed["shielded_route"].shields[0].nets == ("sa", "sb")
 
 
