@@ -10,6 +10,7 @@ import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass
 from pathlib import Path
 
+from leamatch.checks import report
 from leamatch.gds import GdsError, read_cell
 
 # the categories that rule_decks/antenna.drc writes, empty ones included
@@ -170,11 +171,10 @@ def main(argv=None):
         try:
             result = run_cell(cell, args.build)
         except AntennaError as err:
-            print(f"{cell}: FAIL {err}", flush=True)
-            failed += 1
+            failed += report(cell, [err])
         else:
-            print(f"{cell}: ok, {len(result.report.categories)} antenna rules and no violation "
-                  f"({result.seconds:.1f} s)", flush=True)
+            report(cell, [], f"ok, {len(result.report.categories)} antenna rules and no violation "
+                             f"({result.seconds:.1f} s)")
     return 1 if failed else 0
 
 

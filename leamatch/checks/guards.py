@@ -14,6 +14,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from leamatch.checks import report
 from leamatch.checks.readback import (METAL_NAMES, METALS, TAP_DIFFUSIONS, LayoutCheckError,
                                       point_inside, read)
 
@@ -513,12 +514,7 @@ def main(argv=None):
             failures = [f"not listed in {args.list}"]
         else:
             failures = cell_failures(args.build, cell, listed[cell])
-        for failure in failures:
-            print(f"{cell}: FAIL {failure}")
-        if failures:
-            failed += 1
-        else:
-            print(f"{cell}: ok")
+        failed += report(cell, failures)
     return 1 if failed else 0
 
 

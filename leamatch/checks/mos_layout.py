@@ -145,6 +145,7 @@ def main(argv=None):
     import argparse
     from pathlib import Path
 
+    from leamatch.checks import report
     from leamatch.primitives import guard_ring, input_pair
 
     parser = argparse.ArgumentParser(prog="python -m leamatch.checks.mos_layout")
@@ -161,10 +162,9 @@ def main(argv=None):
         try:
             check(read(gds / f"{cell}.gds", cell))
         except LayoutCheckError as err:
-            print(f"{cell}: FAIL {err}")
-            failed += 1
+            failed += report(cell, [err])
         else:
-            print(f"{cell}: ok")
+            report(cell, [])
     return 1 if failed else 0
 
 
