@@ -67,7 +67,7 @@ signoff's extraction of the planned route (``make extracted``), read by ``python
      - 19.3 fF
      - 17.85 fF
 
-The hand values (``leamatch.capacitance.route_capacitance``) take the kit's nominal Magic extraction rules for Metal4 over Metal3. The coupling between two facing edges is 49.5 aF/um divided by their separation in um, which gives 7.40 fF between the wires over 150 um at 1.0 um. The same coupling goes from each wire to its shield. To that come the plate of 67.2 aF/um2 under the 0.3 um wire (3.0 fF) and the fringe of 49.5 aF/um from each edge to the plane. Because each edge faces a neighbour 1.0 um away, which takes part of that fringe field, we count half of it (7.4 fF). ``route_caps`` fails when an extracted figure lies more than 30 % from the hand value, and the tests hold it to that on the built cell. The two wires load ``vss`` equally to the six digits that the netlist prints (19.2345 fF each, with 0.06 fF through the substrate).
+The hand values (``leamatch.capacitance.route_capacitance``) take the kit's nominal Magic extraction rules for Metal4 over Metal3. The coupling between two facing edges is 49.5 aF/um divided by their separation in um, which gives 7.40 fF between the wires over 150 um at 1.0 um. The same coupling goes from each wire to its shield. To that come the plate of 67.2 aF/um2 under the 0.3 um wire (3.0 fF) and the fringe of 49.5 aF/um from each edge to the plane. Because each edge faces a neighbour 1.0 um away, which takes part of that fringe field, we count half of it (7.4 fF). The half is an estimate, not a field solution. With the whole fringe counted the hand value would be 25.3 fF, 31 % above the extraction. ``route_caps`` fails when an extracted figure lies more than 30 % from the hand value, and the tests hold it to that on the built cell. The two wires load ``vss`` equally to the six digits that the netlist prints (19.2345 fF each, with 0.06 fF through the substrate).
 
 In the differential half circuit each summing node therefore carries 19.3 fF to ``vss`` and twice the 7.3 fF between the wires, about 34 fF in all, which the OTA's settling equation counts with the switches and the array's own top-plate wiring. The whole cell has 72.3 fF of wiring (``shielded_route.wiring_fF``) and a bounding box of 4,128 um2 (``shielded_route.area_um2``), both from ``signoff run signoff/leamatch.toml --only drc,lvs,pex``. The bends leave most of that box empty.
 
