@@ -87,6 +87,16 @@ def test_known_netlist():
     assert figures["vss_imbalance_pct"] == pytest.approx((16.25 / 15.5 - 1) * 100)
 
 
+def test_imbalance_either_order(tmp_path):
+    swapped = tmp_path / "swapped.spice"
+    text = (CASES / "route_known.spice").read_text()
+    swapped.write_text(text.replace(" sa ", " wire ").replace(" sb ", " sa ").replace(" wire ", " sb "))
+    figures = route_caps.extracted_figures(swapped)
+    assert figures["c_sa_vss_ff"] == pytest.approx(16.25)
+    assert figures["c_sb_vss_ff"] == pytest.approx(15.5)
+    assert figures["vss_imbalance_pct"] == pytest.approx((16.25 / 15.5 - 1) * 100)
+
+
 @pytest.mark.parametrize("scale, fails", [(1.29, False), (1.31, True), (0.71, False), (0.69, True)])
 @pytest.mark.parametrize("figure", ["c_pair_ff", "c_sa_vss_ff", "c_sb_vss_ff"])
 def test_compare_at_the_tolerance(figure, scale, fails):
