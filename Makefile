@@ -68,7 +68,8 @@ check-guards: layout
 antenna: layout
 	$(PYTHON) -m leamatch.checks.antenna $(ANTENNA_CELLS)
 
-# on-resistance and charge of the switch and the route's capacitance, on signoff's extracted netlists
+# on-resistance and charge of the switch, the route's capacitance and the pair's gate balance, on
+# signoff's extracted netlists
 characterise: extracted
 	rm -rf build/runs/characterise build/characterise
 	mkdir -p build/characterise
@@ -78,7 +79,11 @@ characterise: extracted
 	$(PYTHON) -m leamatch.measure.route_caps build/extracted/shielded_route.spice \
 		> build/characterise/shielded_route.part
 	mv build/characterise/shielded_route.part build/characterise/shielded_route.txt
-	cat build/characterise/transmission_gate.txt build/characterise/shielded_route.txt
+	$(PYTHON) -m leamatch.measure.pair_caps build/extracted/input_pair.spice \
+		> build/characterise/input_pair.part
+	mv build/characterise/input_pair.part build/characterise/input_pair.txt
+	cat build/characterise/transmission_gate.txt build/characterise/shielded_route.txt \
+		build/characterise/input_pair.txt
 
 signoff: views
 	signoff run signoff/leamatch.toml

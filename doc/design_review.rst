@@ -17,7 +17,7 @@ None of findings 1 to 11 is tied directly to the arrays. Finding 8 reads the ext
    * - 1
      - A skew of 0.1 % of T (23.4 ps) between paths A and B mirrors a tone 50 kHz above f0 to 50 kHz below it at -62 dBc. A loop run with it peaked at 61.8 dB of SNDR.
      - high
-     - The datasheet asks for 0.05 % jitter and 0.01 % generator skew taken from one master edge. The block's own skew is measured on the extracted resonator under mismatch, the total is kept within 0.02 % (mirror near -76 dBc) and the SNDR budget carries the mirror.
+     - The datasheet asks for 0.05 % jitter and at most 0.005 % of T (1.2 ps) of generator skew, taken from one master edge. The block's own skew is measured on the extracted resonator under mismatch and added to the generator's share. The total is kept within 0.01 % of T (2.3 ps), and the SNDR budget carries the mirror, which is -76.6 dBc together with the worst A/B error of F1 (finding 14).
      - A model test in which a synthetic mirror at -62 dBc caps the estimator at 62 dB (in ``tests/test_model_spectrum.py``), a loop test of the skew mirror against pi f dt, and the sndr bench printing the skew it used (planned).
    * - 2
      - The resonator was written as -F z^-2/(1+z^-2), but the switching gives F z^-1/(1+z^-2). With that form and no DAC delay the loop has roots at 1.097 and 0.911 and is unstable.

@@ -14,7 +14,33 @@ Input pair
 
    D  AA BB BB AA  AA BB BB AA  AA BB BB AA  D
 
-Each ABBA group has the centroids of A and B at its own centre. The gates of A are contacted above the row and those of B below it, and the drain rails follow the same order (``da`` in the upper band, ``s`` in the middle, ``db`` in the lower band), so that the cell is symmetric under a mirror about the row's centre line with A and B exchanged. The dummies have their gates on vss, tied straight down to the ring, and both of their diffusions on the common source. They therefore appear in the schematic as one device with drain and source on ``s``, since signoff's LVS keeps such a device.
+Each ABBA group has the centroids of A and B at its own centre. The gates of A are contacted above the row and those of B below it, and the drain rails follow the same order (``da`` in the upper band, ``s`` in the middle, ``db`` in the lower band). The dummies have their gates on vss and both of their diffusions on the common source. They therefore appear in the schematic as one device with drain and source on ``s``, since signoff's LVS keeps such a device.
+
+The gates are the OTA's summing nodes, so the two gate nets must load alike. Otherwise supply and substrate coupling turns into a differential error. A takes the outer columns at both ends of the row, so a rail drawn only over its own fingers would be two columns longer for A than for B (23.14 um against 19.22 um in the plan pair), and it would pass over every drain column of B while B's rail misses the two outer drain columns of A. Both gate rails therefore run from the first to the last active finger. The left dummy is tied down to the ring and the right one up, so each rail has one dummy contact beside one of its ends. The cell is still not exactly symmetric, because the outer fingers of A face the dummies' gates and those of B never do.
+
+``python -m leamatch.measure.pair_caps`` reads the total capacitance of each gate net and the two gate-to-opposite-drain terms from signoff's extracted netlist, and fails when the gates differ by more than 0.1 fF or the cross terms by more than 0.05 fF. ``make characterise`` runs it on the plan pair (``build/extracted/input_pair.spice``), where it gives the figures below. The first column is the same read-out of signoff's extraction of the earlier layout (commit 2725db1), with the rails drawn over each net's own fingers and both dummies tied down.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Own-finger rails (fF)
+     - Equal rails (fF)
+   * - C(ga), total
+     - 19.575
+     - 19.701
+   * - C(gb), total
+     - 18.997
+     - 19.664
+   * - C(da, gb)
+     - 0.571
+     - 0.680
+   * - C(db, ga)
+     - 0.680
+     - 0.680
+
+The residue of 0.038 fF between the gates lies in their capacitance to vss (9.152 fF for ga against 9.114 fF for gb), the net of the ring and of the dummies' gates.
 
 The width was chosen from a sweep of W on the kit's typical model for gm/Id of 10 at 0.35 mA. The pair's bench (``leamatch/measure/pair_gm.py``) runs the schematic netlist at the typical corner with a 0.7 mA ideal tail, both gates at 1.5 V and the drains held at 2.5 V. It steps the differential input by +-1 mV and divides each side's change of drain current by the change of its own gate-source voltage. It gives 3.608 mS a side at 0.350 mA (gm/Id 10.3, with the common source at 0.583 V), which is 3.1 % above the sizing figure of 3.5 mS. The extracted netlist gives the same figure, since extraction adds only capacitance. The test holds both within 10 % of the sizing figure, and a netlist of linear sources with a known 2 mS checks the method.
 

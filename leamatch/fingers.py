@@ -123,9 +123,10 @@ def rail_bands(row, yc, kit, order=None):
     return bands
 
 
-def place_row(cell, row, x0, yc, kit, names, rail_order=None, railed=()):
+def place_row(cell, row, x0, yc, kit, names, rail_order=None, railed=(), even_rails=False):
     """Draw the row with its first Activ edge at x0 and its Activ centred on yc. The gate nets in
-    railed get a rail even where only dummies use them."""
+    railed get a rail even where only dummies use them. With even_rails, every gate rail runs from
+    the first to the last active finger, so that rails of interleaved nets have equal lengths."""
     snap = kit.snap
     p = pitch(row.l, kit)
     ext = row.l / 2 + sd_extension(kit)
@@ -147,7 +148,7 @@ def place_row(cell, row, x0, yc, kit, names, rail_order=None, railed=()):
         x -= p
     placed.x1 = snap(x + ext)
 
-    draw_gates(cell, placed, kit, railed)
+    draw_gates(cell, placed, kit, railed, even_rails)
     placed.rails = rail_bands(row, yc, kit, rail_order)
     for xc, net in placed.columns:
         y0, y1 = placed.rails[net]
@@ -162,7 +163,7 @@ def gate_y(placed, side, kit):
     return kit.snap(placed.bottom - GATE_CONTACT_OFFSET)
 
 
-def draw_gates(cell, placed, kit, railed=()):
+def draw_gates(cell, placed, kit, railed=(), even_rails=False):
     """Poly from each finger to its contact, and one Metal1 rail for each gate net and side.
     Two nets on one side must not overlap, since their rails would touch."""
     l = placed.row.l
@@ -191,10 +192,12 @@ def draw_gates(cell, placed, kit, railed=()):
             placed.pads.append((x, finger, pad))
             cell.shapes.append(pad)
 
+    active_x = [x for x, finger, _ in placed.fingers if not finger.dummy]
     for (net, side), members in spans.items():
         yg = gate_y(placed, side, kit)
-        x0 = min(x for x, _ in members) - l / 2
-        x1 = max(x for x, _ in members) + l / 2
+        reach = active_x if even_rails else [x for x, _ in members]
+        x0 = min(reach) - l / 2
+        x1 = max(reach) + l / 2
         rect = Rect("m1", x0, yg - half_rail, x1, yg + half_rail)
         for (other, other_side), other_rect in placed.gate_rails.items():
             if other_side == side and not (rect.x1 + kit.metal1_space_min <= other_rect.x0

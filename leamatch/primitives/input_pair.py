@@ -48,14 +48,13 @@ def pattern(fingers):
 
 def row_of(w, l, fingers):
     gates = {"A": ("ga", "top", "da"), "B": ("gb", "bottom", "db")}
-    dummy = Finger("vss", "bottom", dummy=True)
-    row_fingers = [dummy]
+    row_fingers = [Finger("vss", "bottom", dummy=True)]
     columns = ["s", "s"]
     for column in pattern(fingers):
         gate, side, drain = gates[column]
         row_fingers += [Finger(gate, side), Finger(gate, side)]
         columns += [drain, "s"]
-    row_fingers.append(dummy)
+    row_fingers.append(Finger("vss", "top", dummy=True))
     columns.append("s")
     return Row(DEVICE, w, l, [Island(row_fingers, columns)], name="pair")
 
@@ -67,7 +66,8 @@ def draw(w=PLAN["w"], l=PLAN["l"], fingers=PLAN["fingers"], kit="ihp-sg13g2"):
     row = row_of(w, l, fingers)
     names = rows.namer()
     try:
-        placed = rows.place_row(cell, row, 0.0, 0.0, kit, names, rail_order=["da", "s", "db"])
+        placed = rows.place_row(cell, row, 0.0, 0.0, kit, names, rail_order=["da", "s", "db"],
+                                even_rails=True)
     except ValueError as err:
         raise RequestError(str(err)) from None
 

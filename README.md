@@ -106,8 +106,8 @@ On a fresh machine two commands are enough.
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python dependencies into `.venv`, builds every view, prints the switch's on-resistance and charge (`make characterise`) and runs `signoff run signoff/leamatch.toml` |
-| `make test` | everything CI does, which is the same build, the unit tests with pytest, the layout check of the MOS cells (`make check-layout`), the kit's antenna rules on them (`make antenna`), the guard rings and shields of `layout/guards.toml` (`make check-guards`), the switch's figures (`make characterise`) and the sign-off run |
+| `make` | installs the Python dependencies into `.venv`, builds every view, prints the switch's on-resistance and charge, the route's capacitance and the pair's gate balance (`make characterise`) and runs `signoff run signoff/leamatch.toml` |
+| `make test` | everything CI does, which is the same build, the unit tests with pytest, the layout check of the MOS cells (`make check-layout`), the kit's antenna rules on them (`make antenna`), the guard rings and shields of `layout/guards.toml` (`make check-guards`), the figures of `make characterise` and the sign-off run |
 
 ngspice and xschem read the kit from `PDK`, and the Makefile sets `PDK=ihp-sg13g2` for them.
 
