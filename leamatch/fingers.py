@@ -232,6 +232,9 @@ def check_device(device, w, l, kit, labels=("w", "l")):
             raise ValueError(f"{label}: {value!r} is not a length in um")
         if not kit.on_grid(value):
             raise ValueError(f"{label}: {value} um is off the {kit.grid} um grid")
+        if not kit.on_generator_grid(value):
+            raise ValueError(f"{label}: {value} um is off the {kit.generator_grid} um grid of the kit's Magic "
+                             f"generator, which draws half of it on each side of the centre")
     least = kit.hv_nmos_length_min if device == "sg13_hv_nmos" else kit.hv_pmos_length_min
     rule = "Gat.a3" if device == "sg13_hv_nmos" else "Gat.a4"
     if l < least - 1e-9:

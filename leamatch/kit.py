@@ -14,6 +14,10 @@ class Kit:
     # drawing grid (Grid rules, 3.1)
     grid: float = 0.005
 
+    # The kit's Magic generators (sg13g2::mos_device, sg13g2::cap_device) grow a gate or a MIM by w/2
+    # and l/2 on Magic's 5 nm grid and round an odd half silently, so w and l must be 10 nm steps.
+    generator_grid: float = 0.01
+
     # MIM
     mim_width_min: float = 1.14          # MIM.a
     mim_space_min: float = 0.60          # MIM.b
@@ -98,8 +102,12 @@ class Kit:
     def snap(self, value: float) -> float:
         return round(round(value / self.grid) * self.grid, 6)
 
-    def on_grid(self, value: float) -> bool:
-        return abs(value / self.grid - round(value / self.grid)) < 1e-6
+    def on_grid(self, value: float, grid: float | None = None) -> bool:
+        grid = grid or self.grid
+        return abs(value / grid - round(value / grid)) < 1e-6
+
+    def on_generator_grid(self, value: float) -> bool:
+        return self.on_grid(value, self.generator_grid)
 
 
 KITS = {"ihp-sg13g2": Kit(name="ihp-sg13g2")}

@@ -130,13 +130,15 @@ def test_odd_total_with_one_odd_count_places():
 
 @pytest.mark.parametrize("unit_w, unit_l, words", [
     (1.14, 1.14, "MIM.f"),
-    (1.995, 12.86, "unit_w: 1.995 um is below the 2.0 um"),
-    (12.86, 1.995, "unit_l: 1.995 um is below the 2.0 um"),
-    (30.005, 12.86, "unit_w: 30.005 um is above the 30.0 um"),
-    (12.86, 30.005, "unit_l: 30.005 um is above the 30.0 um"),
-    (12.86, 2.295, "TopVia2"),
-    (75.0, 75.005, "MIM.g"),
+    (1.99, 12.86, "unit_w: 1.99 um is below the 2.0 um"),
+    (12.86, 1.99, "unit_l: 1.99 um is below the 2.0 um"),
+    (30.01, 12.86, "unit_w: 30.01 um is above the 30.0 um"),
+    (12.86, 30.01, "unit_l: 30.01 um is above the 30.0 um"),
+    (12.86, 2.29, "TopVia2"),
+    (75.0, 75.01, "MIM.g"),
     (12.861, 12.86, "grid"),
+    (12.865, 12.86, "unit_w: 12.865 um is off the 0.01 um grid"),
+    (12.86, 12.865, "unit_l: 12.865 um is off the 0.01 um grid"),
     (float("nan"), 12.86, "unit_w"),
     ("12.86", 12.86, "unit_w"),
 ])
@@ -150,6 +152,12 @@ def test_bad_unit(unit_w, unit_l, words, tmp_path):
 def test_unit_just_inside_limits(unit_w, unit_l):
     placement = ca.place({"a": 2}, unit_w, unit_l)
     assert placement.cells("a")
+    assert ca.draw(placement, unit_w, unit_l).units
+
+
+@pytest.mark.parametrize("unit_w, unit_l", [(12.87, 12.86), (12.86, 12.87)])
+def test_unit_on_generator_grid(unit_w, unit_l):
+    placement = ca.place({"a": 2}, unit_w, unit_l)
     assert ca.draw(placement, unit_w, unit_l).units
 
 
@@ -175,8 +183,8 @@ def test_bad_cell_name(cell, tmp_path):
 def test_topvia2_cuts_fit_the_plate():
     kit = ca.get_kit("ihp-sg13g2")
     assert ca.topvia2_offsets(5.3, kit) == (-ca.VIA6_OFFSET, ca.VIA6_OFFSET)
-    assert ca.topvia2_offsets(5.295, kit) == (0.0,)
-    for unit_l in (2.3, 3.6, 5.295, 5.3, 12.86):
+    assert ca.topvia2_offsets(5.29, kit) == (0.0,)
+    for unit_l in (2.3, 3.6, 5.29, 5.3, 12.86):
         placement = ca.place({"a": 2, "b": 2}, 12.86, unit_l)
         geometry = ca.draw(placement, 12.86, unit_l)
         plates = [s for s in geometry.shapes if s.layer == "m6"]

@@ -29,7 +29,7 @@ def draw(primitive, **change):
     ("pair", {"l": 0.45}),
     ("mirror", {"l": 0.45, "variant": "nmos"}),
     ("mirror", {"l": 0.40, "variant": "pmos"}),
-    ("pair", {"w": 1.87}),
+    ("pair", {"w": 1.88}),
     ("pair", {"fingers": 4}),
     ("pair", {"fingers": 8}),
     ("mirror", {"ratio": (2, 28)}),
@@ -43,7 +43,7 @@ def draw(primitive, **change):
     ("switch", {"fingers": 2}),
     ("switch", {"fingers": 2, "dummies": False}),
     ("switch", {"w_n": 36.96, "fingers": 40}),
-    ("switch", {"w_p": 35.165, "fingers": 40}),
+    ("switch", {"w_p": 35.16, "fingers": 40}),
     ("route", NARROW),
     ("route", {**NARROW, "path": ((0.0, 0.0), (1.61, 0.0), (1.61, 1.61), (3.22, 1.61))}),
     ("route", {**NARROW, "path": ((0.0, 0.0), (5.0, 0.0), (5.0, 1.85), (0.0, 1.85))}),
@@ -52,6 +52,12 @@ def draw(primitive, **change):
     ("route", {"width": 0.395, "space": 0.24, "shield_width": 0.29}),
     ("route", {"path": BENT, "metal": "metal2"}),
     ("route", {"path": BENT, "metal": "metal5"}),
+    ("pair", {"l": 0.46}),
+    ("pair", {"w": 5.01}),
+    ("mirror", {"l": 1.01, "variant": "nmos"}),
+    ("mirror", {"l": 0.41, "variant": "pmos"}),
+    ("switch", {"w_n": 4.01, "w_p": 12.01}),
+    ("switch", {"l_n": 0.46, "l_p": 0.41}),
 ])
 def test_accepted(primitive, change):
     assert draw(primitive, **change).shapes
@@ -60,8 +66,17 @@ def test_accepted(primitive, change):
 @pytest.mark.parametrize("device", fingers.DEVICES)
 def test_device_width(device):
     fingers.check_device(device, 0.15, 1.0, KIT)
-    with pytest.raises(ValueError, match=r"^w: 0\.145 um .*0\.15 um \(Act\.a\)"):
-        fingers.check_device(device, 0.145, 1.0, KIT)
+    with pytest.raises(ValueError, match=r"^w: 0\.14 um .*0\.15 um \(Act\.a\)"):
+        fingers.check_device(device, 0.14, 1.0, KIT)
+
+
+@pytest.mark.parametrize("device", fingers.DEVICES)
+def test_device_generator_grid(device):
+    fingers.check_device(device, 1.01, 1.01, KIT)
+    with pytest.raises(ValueError, match=r"^w: 1\.005 um is off the 0\.01 um grid"):
+        fingers.check_device(device, 1.005, 1.01, KIT)
+    with pytest.raises(ValueError, match=r"^l: 1\.005 um is off the 0\.01 um grid"):
+        fingers.check_device(device, 1.01, 1.005, KIT)
 
 
 def test_pair_width_limit_is_three_rails():
@@ -73,14 +88,19 @@ def test_pair_width_limit_is_three_rails():
 # bad requests: each is refused by build() before anything is written
 
 @pytest.mark.parametrize("primitive, change, parameter, words", [
-    ("pair", {"l": 0.445}, "l", ("0.45 um", "Gat.a3")),
+    ("pair", {"l": 0.44}, "l", ("0.45 um", "Gat.a3")),
     ("pair", {"l": 0.452}, "l", ("0.005 um grid",)),
-    ("mirror", {"l": 0.445, "variant": "nmos"}, "l", ("0.45 um", "Gat.a3")),
-    ("mirror", {"l": 0.395, "variant": "pmos"}, "l", ("0.4 um", "Gat.a4")),
+    ("pair", {"l": 0.455}, "l", ("0.01 um grid", "Magic generator")),
+    ("pair", {"w": 5.005}, "w", ("0.01 um grid", "Magic generator")),
+    ("pair", {"l": "0.46"}, "l", ("not a length",)),
+    ("mirror", {"l": 0.44, "variant": "nmos"}, "l", ("0.45 um", "Gat.a3")),
+    ("mirror", {"l": 0.39, "variant": "pmos"}, "l", ("0.4 um", "Gat.a4")),
     ("mirror", {"l": 0.452, "variant": "pmos"}, "l", ("0.005 um grid",)),
-    ("pair", {"w": 1.865}, "w", ("1.87 um",)),
-    ("mirror", {"ratio": (2, 2), "w": 2.555, "l": 0.45}, "w", ("2.56 um",)),
-    ("pair", {"w": 36.965, "fingers": 40}, "w, l and fingers", ("20.005 um", "20.0 um of LU.b")),
+    ("mirror", {"l": 1.005, "variant": "nmos"}, "l", ("0.01 um grid", "Magic generator")),
+    ("mirror", {"l": 0.405, "variant": "pmos"}, "l", ("0.01 um grid", "Magic generator")),
+    ("pair", {"w": 1.86}, "w", ("1.87 um",)),
+    ("mirror", {"ratio": (2, 2), "w": 2.55, "l": 0.45}, "w", ("2.56 um",)),
+    ("pair", {"w": 36.97, "fingers": 40}, "w, l and fingers", ("20.005 um", "20.0 um of LU.b")),
     ("mirror", {"ratio": (2, 6), "w": 10.0, "l": 1.99, "variant": "pmos"}, "ratio, w and l",
      ("20.060 um", "20.0 um of LU.a")),
     ("pair", {"fingers": 0}, "fingers", ("at least 4",)),
@@ -107,20 +127,25 @@ def test_pair_width_limit_is_three_rails():
     ("mirror", {"cell": "a-b"}, "cell", ("letters, digits and underscores",)),
     ("ring", {"cell": "2pair"}, "cell", ("starting with a letter",)),
     ("ring", {"cell": "a-b"}, "cell", ("letters, digits and underscores",)),
-    ("switch", {"l_n": 0.445}, "l_n", ("0.45 um", "Gat.a3")),
-    ("switch", {"l_p": 0.395}, "l_p", ("0.4 um", "Gat.a4")),
+    ("switch", {"l_n": 0.44}, "l_n", ("0.45 um", "Gat.a3")),
+    ("switch", {"l_p": 0.39}, "l_p", ("0.4 um", "Gat.a4")),
     ("switch", {"l_p": 0.452}, "l_p", ("0.005 um grid",)),
-    ("switch", {"w_n": 0.145}, "w_n", ("0.15 um", "Act.a")),
-    ("switch", {"w_p": 0.145}, "w_p", ("0.15 um", "Act.a")),
-    ("switch", {"w_n": 1.175}, "w_n", ("1.18 um", "Metal3 rails")),
-    ("switch", {"w_p": 1.175}, "w_p", ("1.18 um", "Metal3 rails")),
+    ("switch", {"l_n": 0.455}, "l_n", ("0.01 um grid", "Magic generator")),
+    ("switch", {"l_p": 0.405}, "l_p", ("0.01 um grid", "Magic generator")),
+    ("switch", {"w_n": 4.005}, "w_n", ("0.01 um grid", "Magic generator")),
+    ("switch", {"w_p": 12.005}, "w_p", ("0.01 um grid", "Magic generator")),
+    ("switch", {"w_n": float("nan")}, "w_n", ("not a length",)),
+    ("switch", {"w_n": 0.14}, "w_n", ("0.15 um", "Act.a")),
+    ("switch", {"w_p": 0.14}, "w_p", ("0.15 um", "Act.a")),
+    ("switch", {"w_n": 1.17}, "w_n", ("1.18 um", "Metal3 rails")),
+    ("switch", {"w_p": 1.17}, "w_p", ("1.18 um", "Metal3 rails")),
     ("switch", {"fingers": 0}, "fingers", ("at least 2",)),
     ("switch", {"fingers": 1}, "fingers", ("at least 2",)),
     ("switch", {"fingers": 3}, "fingers", ("must be even",)),
     ("switch", {"fingers": 2.0}, "fingers", ("whole number",)),
     ("switch", {"fingers": True}, "fingers", ("whole number",)),
     ("switch", {"dummies": 1}, "dummies", ("True or False",)),
-    ("switch", {"w_n": 36.965, "fingers": 40}, "w_n, l_n and fingers", ("20.005 um", "20.0 um of LU.b")),
+    ("switch", {"w_n": 36.97, "fingers": 40}, "w_n, l_n and fingers", ("20.005 um", "20.0 um of LU.b")),
     ("switch", {"w_p": 35.17, "fingers": 40}, "w_p, l_p and fingers", ("20.005 um", "20.0 um of LU.a")),
     ("switch", {"kit": "nokit"}, "kit", ("'nokit'", "ihp-sg13g2")),
     ("switch", {"cell": "2switch"}, "cell", ("starting with a letter",)),

@@ -115,6 +115,9 @@ def check_request(counts, unit_w, unit_l, kit):
             raise ArrayError(f"{label}: {value!r} is not a length in um")
         if not kit.on_grid(value):
             raise ArrayError(f"{label}: {value} um is off the {kit.grid} um grid")
+        if not kit.on_generator_grid(value):
+            raise ArrayError(f"{label}: {value} um is off the {kit.generator_grid} um grid of the kit's Magic "
+                             f"cap_cmim generator, which draws half of it on each side of the centre")
 
     # areas
     area = unit_w * unit_l
