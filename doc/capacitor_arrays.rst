@@ -59,7 +59,7 @@ The bottom plates are wired on Metal4 tracks under the rows, with pairs of Via4 
 Requests
 --------
 
-A request that the generator cannot draw cleanly raises ``ArrayError`` naming the parameter and the limit, and nothing is written.
+A request that the generator cannot draw cleanly raises ``ArrayError`` naming the parameter and the limit, and nothing is written. The unit sides are whole 10 nm steps because the kit's cap_cmim generator draws half of each side on either side of the unit's centre on Magic's 5 nm grid, and a side of 12.865 um would come out as 12.87 um.
 
 .. list-table::
    :header-rows: 1
@@ -69,7 +69,7 @@ A request that the generator cannot draw cleanly raises ``ArrayError`` naming th
      - Limit
      - Reason
    * - ``unit_w``, ``unit_l``
-     - 2.0 to 30 um, on the 0.005 um grid
+     - 2.0 to 30 um, in 0.01 um steps
      - the sides that the kit's Magic generator draws as asked
    * - ``unit_l``
      - at least 2.3 um

@@ -211,6 +211,6 @@ The cell is 12.26 um by 28.52 um (350 um2 in signoff's figure), most of it the t
 
 signoff's extraction gives 38.9 fF of wiring capacitance in all. The largest part is 13.7 fF from ``a`` to ``b``, which stays across the gate when it is open. It comes from the generator's Metal1 and Metal2 strips over neighbouring ``a`` and ``b`` columns and from the Metal3 rails, which cross the columns of the other net. While a hold capacitor floats, a move of the driven side reaches its plate through it, so the resonator benches on the extracted netlist will show its cost. ``b`` also sees 2.5 fF from ``clk`` and 3.3 fF from ``clkb``, which the charge figures above include.
 
-``leamatch/checks/mos_layout.py`` reads the built GDS back (``check_switch``, run by ``make check-layout``). It finds the main devices of each kind from ``a`` to ``b`` with their gate on their own phase, and the dummies with both diffusions on ``b`` and their gate on the other phase. It fails on any other transistor, on dummies whose width is not half the main width or whose length is not the main length, on a kind without dummies, and on a missing or open ring around each row. The tests build three faulty switches into folders of their own, with full-size dummies, with the dummies' gates on the main phase and with the dummies on ``a``, and the check must fail on each. Requests that the kit cannot draw (``l_n`` below 0.45 um, ``l_p`` below 0.40 um, a width below 0.15 um or below the 1.18 um that the two Metal3 rails need, an odd or zero count of fingers, a device beyond LU.a or LU.b, an unknown kit) raise an error that names the parameter and the limit, and nothing is written.
+``leamatch/checks/mos_layout.py`` reads the built GDS back (``check_switch``, run by ``make check-layout``). It finds the main devices of each kind from ``a`` to ``b`` with their gate on their own phase, and the dummies with both diffusions on ``b`` and their gate on the other phase. It fails on any other transistor, on dummies whose width is not half the main width or whose length is not the main length, on a kind without dummies, and on a missing or open ring around each row. The tests build three faulty switches into folders of their own, with full-size dummies, with the dummies' gates on the main phase and with the dummies on ``a``, and the check must fail on each. Requests that the kit cannot draw (``l_n`` below 0.45 um, ``l_p`` below 0.40 um, a width below 0.15 um or below the 1.18 um that the two Metal3 rails need, an odd or zero count of fingers, a device beyond LU.a or LU.b, an unknown kit) raise an error that names the parameter and the limit, and nothing is written. ``w_n``, ``w_p``, ``l_n`` and ``l_p`` must also be whole 10 nm steps, as in the input pair, and the dummies need no check of their own because their fingers have the main width and length.
 
 In ``make test`` the cell passes signoff's DRC, LVS and extraction, and the kit's antenna deck (``make antenna``) finds nothing on it.

@@ -17,7 +17,7 @@ placement, geometry, gds = capacitor_array.build(
 print(placement.text())
 ```
 
-This writes `build/gds/cap_array_1to3.gds` with 0.25 pF units (12.86 um square; `unit_w` and `unit_l` set another size, from 2.0 um to 30 um on a side and at least 2.3 um for `unit_l`), a ring of narrow dummies on `vss` and the ports `cs_a_top`, `cs_a_bot` and so on (`capacitor_array.port_order(counts)` gives their order). A request that the generator cannot draw cleanly raises `ArrayError` naming the parameter and its limit, and writes nothing.
+This writes `build/gds/cap_array_1to3.gds` with 0.25 pF units (12.86 um square; `unit_w` and `unit_l` set another size, from 2.0 um to 30 um on a side in 10 nm steps and at least 2.3 um for `unit_l`), a ring of narrow dummies on `vss` and the ports `cs_a_top`, `cs_a_bot` and so on (`capacitor_array.port_order(counts)` gives their order). A request that the generator cannot draw cleanly raises `ArrayError` naming the parameter and its limit, and writes nothing.
 
 To sign the array off, draw its schematic apart from the generator (xschem or SPICE, the units of each capacitor as one cap_cmim with `m`), add the cell to the `[library]` cells of your signoff configuration with its layout and schematic, and run the whole configuration:
 
