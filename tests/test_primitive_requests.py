@@ -29,7 +29,7 @@ def draw(primitive, **change):
     ("pair", {"l": 0.45}),
     ("mirror", {"l": 0.45, "variant": "nmos"}),
     ("mirror", {"l": 0.40, "variant": "pmos"}),
-    ("pair", {"w": 1.88}),
+    ("pair", {"w": 1.87}),
     ("pair", {"fingers": 4}),
     ("pair", {"fingers": 8}),
     ("mirror", {"ratio": (2, 28)}),
