@@ -304,6 +304,36 @@ def test_bad_matched(matched, words, tmp_path):
     assert list(tmp_path.iterdir()) == []
 
 
+@pytest.mark.parametrize("counts, matched, words", [
+    ({"a": 2, "b": 6}, [("a", "a")], r"^matched: \('a', 'a'\) pairs 'a' with itself"),
+    ({"a": 4, "b": 4}, [("a", "a")], r"^matched: \('a', 'a'\) pairs 'a' with itself"),
+    ({"a": 4, "b": 4, "c": 4, "d": 4}, [("a", "b"), ("c", "c")], r"^matched: \('c', 'c'\) pairs 'c'"),
+    ({"a": 4, "b": 4, "c": 4}, [("a", "b"), ("b", "c")],
+     r"^matched: 'b' is in \('a', 'b'\) and in \('b', 'c'\), a capacitor can be in one group only"),
+    ({"a": 4, "b": 4}, [("a", "b"), ("b", "a")], r"^matched: 'b' is in \('a', 'b'\) and in \('b', 'a'\)"),
+    ({"a": 4, "b": 4}, [("a", "c")], r"^matched: 'c' in \('a', 'c'\) is not a capacitor of counts \(a, b\)"),
+    ({"a": 4, "b": 4}, [("c", "c")], r"^matched: 'c' in \('c', 'c'\) is not a capacitor of counts"),
+    ({"a": 4, "b": 4}, [(None, "b")], r"^matched: None in \(None, 'b'\) is not a capacitor"),
+    ({"a": 4, "b": 4}, [(["a"], "b")], r"^matched: \['a'\] in .* is not a capacitor"),
+])
+def test_matched_pair_refused(counts, matched, words, tmp_path):
+    with pytest.raises(ca.ArrayError, match=words):
+        ca.build("bad", counts, tmp_path, matched=matched)
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("counts, matched", [
+    ({"a": 4, "b": 4}, [("a", "b")]),
+    ({"a": 4, "b": 4, "c": 4, "d": 4}, [("a", "b"), ("c", "d")]),
+    ({"a": 2, "b": 2, "c": 4}, [("a", "b")]),
+])
+def test_matched_pair_accepted(counts, matched):
+    placement = ca.place(counts, matched=matched)
+    for name, count in counts.items():
+        assert len(placement.cells(name)) == count
+    assert placement.centroid(matched[0][0]) == placement.centroid(matched[0][1]) == placement.centre()
+
+
 def test_matched_needs_quads(tmp_path):
     with pytest.raises(ca.ArrayError, match="quads"):
         ca.build("bad", {"a": 2, "b": 2, "c": 1}, tmp_path, matched=[("a", "b")])

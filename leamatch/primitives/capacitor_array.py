@@ -211,14 +211,24 @@ def matched_groups(counts, matched):
             isinstance(group, str) or not isinstance(group, (list, tuple)) for group in matched):
         raise ArrayError(f"matched: {matched!r} is not a list of pairs of capacitor names, {example}")
     groups = []
-    seen = set()
     for group in matched:
         names = tuple(group)
-        if len(names) != 2 or any(n not in counts for n in names) or seen & set(names):
-            raise ArrayError(f"matched: {names} must be two capacitors of counts, each in one group only")
+        if len(names) != 2:
+            raise ArrayError(f"matched: {names} has {len(names)} names, a pair must be two capacitors")
+        unknown = [n for n in names if not isinstance(n, str) or n not in counts]
+        if unknown:
+            raise ArrayError(f"matched: {unknown[0]!r} in {names} is not a capacitor of counts "
+                             f"({', '.join(counts)})")
+        if names[0] == names[1]:
+            raise ArrayError(f"matched: {names} pairs {names[0]!r} with itself, a pair must be two "
+                             f"different capacitors")
+        earlier = next((g for g in groups if set(g) & set(names)), None)
+        if earlier:
+            twice = next(n for n in names if n in earlier)
+            raise ArrayError(f"matched: {twice!r} is in {earlier} and in {names}, a capacitor can be "
+                             f"in one group only")
         if counts[names[0]] != counts[names[1]] or counts[names[0]] % 2:
             raise ArrayError(f"matched: {names} must have the same even unit count")
-        seen |= set(names)
         groups.append(names)
     return groups
 
