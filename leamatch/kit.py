@@ -77,6 +77,11 @@ class Kit:
     contact_gate_space: float = 0.11     # Cnt.f
     metal1_space_min: float = 0.18       # M1.b
 
+    # the hole inside a guard ring
+    activ_space_min: float = 0.21        # Act.b
+    activ_enclosed_area_min: float = 0.15   # Act.e, um2
+    nwell_space_min: float = 0.62        # NW.b
+
     # wells
     nwell_tie_enclosure: float = 0.62    # NW.e1, the larger value, for a tie near ThickGateOx
     nwell_pactiv_enclosure: float = 0.62  # NW.c1, P+Activ inside ThickGateOx

@@ -34,6 +34,18 @@ def draw(primitive, **change):
     ("pair", {"fingers": 8}),
     ("mirror", {"ratio": (2, 28)}),
     ("ring", {"width": 0.30}),
+    ("ring", {"box": (0.0, 0.0, 0.21, 40.0)}),
+    ("ring", {"box": (0.0, 0.0, 40.0, 0.21)}),
+    ("ring", {"box": (0.0, 0.0, 0.21, 0.715)}),
+    ("ring", {"box": (0.0, 0.0, 0.715, 0.21)}),
+    ("ring", {"box": (0.0, 0.0, 0.3, 0.5)}),
+    ("ring", {"box": (0.0, 0.0, 0.39, 0.39)}),
+    ("ring", {"box": (0.0, 0.0, 0.4, 0.4)}),
+    ("ring", {"kind": "nwell", "box": (0.0, 0.0, 10.0, 0.62)}),
+    ("ring", {"kind": "nwell", "box": (0.0, 0.0, 0.62, 10.0)}),
+    ("ring", {"kind": "nwell", "box": (0.0, 0.0, 10.0, 0.615), "filled": True}),
+    ("ring", {"kind": "nwell", "box": (0.0, 0.0, 0.615, 10.0), "filled": True}),
+    ("ring", {"kind": "nwell", "box": (0.0, 0.0, 0.005, 0.005), "filled": True}),
     ("pair", {"w": 36.96, "fingers": 40}),
     ("mirror", {"ratio": (2, 6), "w": 10.0, "l": 1.98, "variant": "pmos"}),
     ("mirror", {"ratio": (2, 2), "w": 2.56, "l": 0.45}),
@@ -101,6 +113,26 @@ def test_pair_width_limit_is_three_rails():
     ("ring", {"size": (0.0, 5.0)}, "box", ("x1 must exceed x0",)),
     ("ring", {"size": (10.002, 10.0)}, "box", ("0.005 um grid",)),
     ("ring", {"width": 0.295}, "width", ("0.30 um", "Cnt.a", "Cnt.c")),
+    ("ring", {"size": (0.205, 40.0)}, "box",
+     ("width of 0.205 um", "0.205 um hole in the Activ", "0.21 um of Act.b")),
+    ("ring", {"size": (40.0, 0.205)}, "box",
+     ("height of 0.205 um", "0.205 um hole in the Activ", "0.21 um of Act.b")),
+    ("ring", {"size": (0.175, 40.0)}, "box",
+     ("width", "Act.b", "0.175 um hole in the Metal1", "0.18 um of M1.b")),
+    ("ring", {"size": (40.0, 0.175)}, "box",
+     ("height", "Act.b", "0.175 um hole in the Metal1", "0.18 um of M1.b")),
+    ("ring", {"size": (0.2, 0.2)}, "box", ("Act.b",)),
+    ("ring", {"size": (0.21, 0.71)}, "box", ("0.1491 um2", "0.15 um2 of Act.e")),
+    ("ring", {"size": (0.71, 0.21)}, "box", ("0.1491 um2", "0.15 um2 of Act.e")),
+    ("ring", {"size": (0.3, 0.495)}, "box", ("0.1485 um2", "0.15 um2 of Act.e")),
+    ("ring", {"size": (0.385, 0.385)}, "box", ("0.148225 um2", "0.15 um2 of Act.e")),
+    ("ring", {"kind": "nwell", "size": (10.0, 0.615)}, "box",
+     ("height of 0.615 um", "0.615 um hole in the NWell", "0.62 um of NW.b")),
+    ("ring", {"kind": "nwell", "size": (0.615, 10.0)}, "box",
+     ("width of 0.615 um", "0.615 um hole in the NWell", "0.62 um of NW.b")),
+    ("ring", {"kind": "nwell", "size": (10.0, 0.6)}, "box", ("NW.b",)),
+    ("ring", {"size": (10.0,)}, "size", ("not (width, height)",)),
+    ("ring", {"size": (10.0, "tall")}, "box", ("not a length",)),
     ("pair", {"cell": "2pair"}, "cell", ("starting with a letter",)),
     ("pair", {"cell": "a-b"}, "cell", ("letters, digits and underscores",)),
     ("mirror", {"cell": "2pair"}, "cell", ("starting with a letter",)),
@@ -160,6 +192,22 @@ def test_refused(primitive, change, parameter, words, tmp_path):
     assert message.startswith(f"{parameter}:"), message
     for word in words:
         assert word in message, message
+
+
+@pytest.mark.parametrize("side, rules", [(0.175, ["Act.b", "M1.b"]), (0.18, ["Act.b"])])
+def test_ring_hole_names_each_rule(side, rules):
+    for box in ((0.0, 0.0, side, 40.0), (0.0, 0.0, 40.0, side)):
+        with pytest.raises(guard_ring.RingError) as caught:
+            draw("ring", box=box)
+        assert [rule for rule in ("Act.b", "M1.b") if rule in str(caught.value)] == rules
+
+
+def test_filled_ring_has_no_nwell_hole():
+    with pytest.raises(guard_ring.RingError, match="NW.b"):
+        draw("ring", kind="nwell", box=(0.0, 0.0, 10.0, 0.615))
+    nwell = [shape for shape in draw("ring", kind="nwell", box=(0.0, 0.0, 10.0, 0.615), filled=True).shapes
+             if shape.layer == "nwell"]
+    assert len(nwell) == 1
 
 
 @pytest.mark.parametrize("primitive", PRIMITIVES)

@@ -18,7 +18,12 @@ class RingError(ValueError):
     pass
 
 
-def check_request(kind, box, width, kit):
+def tap_inset(kind, kit):
+    """Offset of the tap's inner edge from the box: an n-well tap keeps its NWell enclosure inside."""
+    return kit.nwell_tie_enclosure if kind == "nwell" else 0.0
+
+
+def check_request(kind, box, width, kit, filled=False):
     if kind not in KINDS:
         raise RingError(f"kind: {kind!r} is not one of {', '.join(KINDS)}")
     if not isinstance(box, (list, tuple)) or len(box) != 4:
@@ -36,6 +41,24 @@ def check_request(kind, box, width, kit):
         raise RingError(f"width: {width} um is below the {narrowest:.2f} um of one contact row in its "
                         f"Activ (Cnt.a, Cnt.c)")
 
+    # holes left in each layer
+    # The deck does not apply M1.e (0.22 um beside a line over 0.3 um wide) across a ring's own hole,
+    # and a 0.21 um hole in a 0.6 um band passes, so M1.b is the Metal1 limit here.
+    inset = tap_inset(kind, kit)
+    holes = [("Activ", inset, kit.activ_space_min, "Act.b"), ("Metal1", inset, kit.metal1_space_min, "M1.b")]
+    if kind == "nwell" and not filled:
+        holes.append(("NWell", 0.0, kit.nwell_space_min, "NW.b"))
+    for label, side in (("width", x1 - x0), ("height", y1 - y0)):
+        narrow = [f"a {round(side + 2 * grow, 4):g} um hole in the {layer}, below the {space} um of {rule}"
+                  for layer, grow, space, rule in holes if side + 2 * grow < space - 1e-9]
+        if narrow:
+            raise RingError(f"box: a {label} of {round(side, 4):g} um leaves {', and '.join(narrow)}")
+    area = (x1 - x0 + 2 * inset) * (y1 - y0 + 2 * inset)
+    if area < kit.activ_enclosed_area_min - 1e-9:
+        raise RingError(f"box: {round(x1 - x0, 4):g} x {round(y1 - y0, 4):g} um leaves a hole of "
+                        f"{round(area, 6):g} um2 in the Activ, below the {kit.activ_enclosed_area_min} um2 "
+                        f"of Act.e")
+
 
 def band(layer, x0, y0, x1, y1, inner, outer):
     """Four sides of a ring between the offsets inner and outer from the box edge."""
@@ -49,14 +72,13 @@ def ring(kind, box, kit="ihp-sg13g2", width=RING_WIDTH, filled=False, net=None):
     """Shapes of a closed ring whose outermost layer starts at the edge of box. A filled n-well
     ring also covers the box with NWell, for PMOS devices inside."""
     kit = get_kit(kit) if isinstance(kit, str) else kit
-    check_request(kind, box, width, kit)
+    check_request(kind, box, width, kit, filled)
     diffusion, contact, default_net = KINDS[kind]
     x0, y0, x1, y1 = box
     cell = Cell()
 
-    inset = 0.0
+    inset = tap_inset(kind, kit)
     if kind == "nwell":
-        inset = kit.nwell_tie_enclosure
         outer = inset + width + kit.nwell_tie_enclosure
         if filled:
             cell.shapes.append(Rect("nwell", x0 - outer, y0 - outer, x1 + outer, y1 + outer))
