@@ -164,7 +164,7 @@ A shielded route lists its nets (a differential pair is one group), their metal,
 
 The tests draw small cells with KLayout from the shapes in ``tests/cases/guards_shapes.toml`` and change one thing in each. A closed ring passes, and the same ring with a gap of one grid step (5 nm) fails, as does one without pSD. Contacts 1.16 um apart along the centre line pass, because that is the widest spacing at which every point is within 0.5 um of a cut, and 1.165 um fails. A shield exactly at the listed distance passes and one a grid step further out fails. A shield gap of one grid step, a floating shield and a plane missing under 1 um of route fail. A plane whose edges lie on the wire's edges passes, and one a grid step inside the wire fails.
 
-More planted faults are built by the tests into folders of their own and must fail: a swapped finger of the pair, a reference unit moved by one place in one mirror row, a ring with a 1 um gap, a stretch of ring without contacts and one without Metal1, and a ring on the wrong net. A request below a limit (a length below 0.45 um for sg13_hv_nmos or 0.40 um for sg13_hv_pmos, a width below 0.15 um or below what the rails need, zero fingers or units, an odd count where the pattern needs an even one, an unknown kit) raises an error that names the parameter and the limit, and nothing is written. A width or length must also be a whole number of 10 nm steps, because the kit's generator draws half of it on each side of the gate's centre on Magic's 5 nm grid and rounds an odd half without a message (L 0.455 um would come out as 0.46 um). A guard ring is also refused around a box too small for the hole it leaves, which means a side below 0.21 um (Act.b) or an area below 0.15 um2 (Act.e) for a substrate ring, and a side below 0.62 um (NW.b) for an n-well ring that is not filled.
+More planted faults are built by the tests into folders of their own and must fail: a swapped finger of the pair, a reference unit moved by one place in one mirror row, a ring with a 1 um gap, a stretch of ring without contacts and one without Metal1, and a ring on the wrong net. A request below a limit (a length below 0.45 um for sg13_hv_nmos or 0.40 um for sg13_hv_pmos, a width below 0.15 um or below what the rails need, zero fingers or units, an odd count where the pattern needs an even one, an unknown kit) raises an error that names the parameter and the limit, and nothing is written. A width or length must also be a whole number of 10 nm steps, because the kit's generator draws half of it on each side of the gate's centre on Magic's 5 nm grid and rounds an odd half without a message (L 0.455 um would come out as 0.46 um). A guard ring is also refused around a box too small for the hole it leaves, which means a side below 0.21 um (Act.b) or an area below 0.15 um2 (Act.e) for a substrate ring, and a side below 0.62 um (NW.b) for an n-well ring that is not filled. In a ring wider than 0.3 um, a hole whose facing sides run over 1 um must be 0.22 um across (M1.e). The kit's deck passes a 0.21 um hole in a 0.6 um ring over 40 um, but the primitive keeps the written rule.
 
 Sign-off
 --------

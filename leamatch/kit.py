@@ -80,6 +80,9 @@ class Kit:
     contact_poly_enclosure: float = 0.07       # Cnt.d
     contact_gate_space: float = 0.11     # Cnt.f
     metal1_space_min: float = 0.18       # M1.b
+    metal1_space_wide: float = 0.22      # M1.e, beside a line over 0.3 um wide with over 1 um of run
+    metal1_wide_width: float = 0.30      # M1.e
+    metal1_wide_run: float = 1.0         # M1.e
 
     # the hole inside a guard ring
     activ_space_min: float = 0.21        # Act.b

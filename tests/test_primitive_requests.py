@@ -34,8 +34,12 @@ def draw(primitive, **change):
     ("pair", {"fingers": 8}),
     ("mirror", {"ratio": (2, 28)}),
     ("ring", {"width": 0.30}),
-    ("ring", {"box": (0.0, 0.0, 0.21, 40.0)}),
-    ("ring", {"box": (0.0, 0.0, 40.0, 0.21)}),
+    ("ring", {"box": (0.0, 0.0, 0.22, 40.0)}),
+    ("ring", {"box": (0.0, 0.0, 40.0, 0.22)}),
+    ("ring", {"box": (0.0, 0.0, 0.21, 40.0), "width": 0.30}),
+    ("ring", {"box": (0.0, 0.0, 40.0, 0.21), "width": 0.30}),
+    ("ring", {"box": (0.0, 0.0, 0.21, 1.0)}),
+    ("ring", {"box": (0.0, 0.0, 1.0, 0.21)}),
     ("ring", {"box": (0.0, 0.0, 0.21, 0.715)}),
     ("ring", {"box": (0.0, 0.0, 0.715, 0.21)}),
     ("ring", {"box": (0.0, 0.0, 0.3, 0.5)}),
@@ -137,10 +141,14 @@ def test_pair_width_limit_is_three_rails():
      ("width of 0.205 um", "0.205 um hole in the Activ", "0.21 um of Act.b")),
     ("ring", {"size": (40.0, 0.205)}, "box",
      ("height of 0.205 um", "0.205 um hole in the Activ", "0.21 um of Act.b")),
-    ("ring", {"size": (0.175, 40.0)}, "box",
+    ("ring", {"size": (0.175, 40.0), "width": 0.30}, "box",
      ("width", "Act.b", "0.175 um hole in the Metal1", "0.18 um of M1.b")),
-    ("ring", {"size": (40.0, 0.175)}, "box",
+    ("ring", {"size": (40.0, 0.175), "width": 0.30}, "box",
      ("height", "Act.b", "0.175 um hole in the Metal1", "0.18 um of M1.b")),
+    ("ring", {"size": (0.215, 40.0)}, "box", ("width of 0.215 um", "0.215 um hole in the Metal1", "0.22 um of M1.e")),
+    ("ring", {"size": (40.0, 0.215)}, "box", ("height of 0.215 um", "0.215 um hole in the Metal1", "0.22 um of M1.e")),
+    ("ring", {"size": (0.21, 1.01)}, "box", ("0.21 um hole in the Metal1", "0.22 um of M1.e")),
+    ("ring", {"size": (1.01, 0.21)}, "box", ("0.21 um hole in the Metal1", "0.22 um of M1.e")),
     ("ring", {"size": (0.2, 0.2)}, "box", ("Act.b",)),
     ("ring", {"size": (0.21, 0.71)}, "box", ("0.1491 um2", "0.15 um2 of Act.e")),
     ("ring", {"size": (0.71, 0.21)}, "box", ("0.1491 um2", "0.15 um2 of Act.e")),
@@ -219,12 +227,25 @@ def test_refused(primitive, change, parameter, words, tmp_path):
         assert word in message, message
 
 
-@pytest.mark.parametrize("side, rules", [(0.175, ["Act.b", "M1.b"]), (0.18, ["Act.b"])])
-def test_ring_hole_names_each_rule(side, rules):
-    for box in ((0.0, 0.0, side, 40.0), (0.0, 0.0, 40.0, side)):
+@pytest.mark.parametrize("side, run, width, rules", [
+    (0.175, 40.0, 0.30, ["Act.b", "M1.b"]), (0.18, 40.0, 0.30, ["Act.b"]),
+    (0.175, 40.0, 0.60, ["Act.b", "M1.e"]), (0.18, 40.0, 0.60, ["Act.b", "M1.e"]),
+    (0.175, 1.0, 0.60, ["Act.b", "M1.b"]), (0.18, 1.0, 0.60, ["Act.b"]),
+])
+def test_ring_hole_names_each_rule(side, run, width, rules):
+    for box in ((0.0, 0.0, side, run), (0.0, 0.0, run, side)):
         with pytest.raises(guard_ring.RingError) as caught:
-            draw("ring", box=box)
-        assert [rule for rule in ("Act.b", "M1.b") if rule in str(caught.value)] == rules
+            draw("ring", box=box, width=width)
+        assert [rule for rule in ("Act.b", "M1.b", "M1.e") if rule in str(caught.value)] == rules
+
+
+@pytest.mark.parametrize("box", [(0.0, 0.0, 40.0, 0.21), (0.0, 0.0, 0.21, 40.0), (0.0, 0.0, 0.4, 0.4)])
+def test_narrow_ring_draws_no_inverted_contact(box):
+    # at the 0.30 um ring width the side contact rows vanish below a 0.38 um box
+    shapes = draw("ring", box=box, width=0.30).shapes
+    assert all(shape.x1 > shape.x0 and shape.y1 > shape.y0 for shape in shapes)
+    contacts = [shape for shape in shapes if shape.layer == "psc"]
+    assert len(contacts) >= 2
 
 
 def test_filled_ring_has_no_nwell_hole():

@@ -42,13 +42,16 @@ def check_request(kind, box, width, kit, filled=False):
                         f"Activ (Cnt.a, Cnt.c)")
 
     # holes left in each layer
-    # The deck does not apply M1.e (0.22 um beside a line over 0.3 um wide) across a ring's own hole,
-    # and a 0.21 um hole in a 0.6 um band passes, so M1.b is the Metal1 limit here.
+    # The kit's deck passes a 0.21 um hole in a 0.6 um band over 40 um, but M1.e as written asks
+    # 0.22 um there, so the written rule is kept.
     inset = tap_inset(kind, kit)
-    holes = [("Activ", inset, kit.activ_space_min, "Act.b"), ("Metal1", inset, kit.metal1_space_min, "M1.b")]
-    if kind == "nwell" and not filled:
-        holes.append(("NWell", 0.0, kit.nwell_space_min, "NW.b"))
-    for label, side in (("width", x1 - x0), ("height", y1 - y0)):
+    for label, side, run in (("width", x1 - x0, y1 - y0), ("height", y1 - y0, x1 - x0)):
+        wide = width > kit.metal1_wide_width + 1e-9 and run + 2 * inset > kit.metal1_wide_run + 1e-9
+        holes = [("Activ", inset, kit.activ_space_min, "Act.b"),
+                 ("Metal1", inset, kit.metal1_space_wide, "M1.e") if wide else
+                 ("Metal1", inset, kit.metal1_space_min, "M1.b")]
+        if kind == "nwell" and not filled:
+            holes.append(("NWell", 0.0, kit.nwell_space_min, "NW.b"))
         narrow = [f"a {round(side + 2 * grow, 4):g} um hole in the {layer}, below the {space} um of {rule}"
                   for layer, grow, space, rule in holes if side + 2 * grow < space - 1e-9]
         if narrow:
@@ -93,9 +96,12 @@ def ring(kind, box, kit="ihp-sg13g2", width=RING_WIDTH, filled=False, net=None):
     cx0, cy0, cx1, cy1 = x0 - middle, y0 - middle, x1 + middle, y1 + middle
     gap = kit.contact_space
     cell.shapes += [Rect(contact, cx0 - half, cy0 - half, cx1 + half, cy0 + half),
-                    Rect(contact, cx0 - half, cy1 - half, cx1 + half, cy1 + half),
-                    Rect(contact, cx0 - half, cy0 + half + gap, cx0 + half, cy1 - half - gap),
-                    Rect(contact, cx1 - half, cy0 + half + gap, cx1 + half, cy1 - half - gap)]
+                    Rect(contact, cx0 - half, cy1 - half, cx1 + half, cy1 + half)]
+
+    # a short box leaves no room for a cut in the sides, whose ends the top and bottom rows reach
+    if (cy1 - half - gap) - (cy0 + half + gap) >= kit.contact_size - 1e-9:
+        cell.shapes += [Rect(contact, cx0 - half, cy0 + half + gap, cx0 + half, cy1 - half - gap),
+                        Rect(contact, cx1 - half, cy0 + half + gap, cx1 + half, cy1 - half - gap)]
 
     net = net or default_net
     cell.ports.append(Port("m1", x0 - inset - width, y0 - inset - width, x1 + inset + width, y0 - inset,
