@@ -73,8 +73,9 @@ def logical_lines(path):
     return lines
 
 
-def read_netlist(path):
-    """Parse the one subcircuit of an extracted array into units, parasitic capacitors and resistors."""
+def read_netlist(path, read_past=()):
+    """Parse the one subcircuit of an extracted array into units, parasitic capacitors and resistors.
+    Devices of the models in read_past (four terminals) are skipped once their nets are checked."""
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"{path}: no such netlist")
@@ -111,7 +112,12 @@ def read_netlist(path):
 
         # elements
         kind = keyword[0]
-        if kind == "x":
+        if kind == "x" and tokens[5:6] and tokens[5] in read_past:
+            positional = [token for token in tokens if "=" not in token]
+            if len(positional) != 6 or tokens[:6] != positional:
+                raise NetlistError(f"{where}: cannot parse device: {line}")
+            nets = tuple(positional[1:5])
+        elif kind == "x":
             positional = [token for token in tokens if "=" not in token]
             parameters = [token for token in tokens if "=" in token]
             if len(positional) != 4 or tokens[:4] != positional:

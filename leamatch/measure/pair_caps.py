@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from leamatch.measure.array_caps import NetlistError, logical_lines, net_pair, parse_value
+from leamatch.measure.array_caps import NetlistError, net_pair, read_netlist
 from leamatch.primitives import input_pair
 
 # The gates are the OTA's summing nodes, so a difference between them turns supply and substrate
@@ -12,87 +12,22 @@ from leamatch.primitives import input_pair
 GATE_LIMIT_FF = 0.10
 CROSS_LIMIT_FF = 0.05
 
-DEVICES = (input_pair.DEVICE,)
-KNOWN_NETS = ("0", "untied_substrate")
-
 
 class PairCapsError(ValueError):
     pass
 
 
-def read_capacitances(path):
-    """Parasitic capacitors of the one subcircuit, summed by net pair in farads, with its ports.
-    The pair's own devices are read past; any other element fails."""
-    path = Path(path)
-    if not path.is_file():
-        raise NetlistError(f"{path}: no such netlist")
-    ports, capacitances, cells, inside = None, {}, 0, False
-    for number, line in logical_lines(path):
-        where = f"{path}:{number}"
-        tokens = line.split()
-        keyword = tokens[0].lower()
-
-        # subcircuit bounds
-        if keyword == ".subckt":
-            if inside or len(tokens) < 2:
-                raise NetlistError(f"{where}: cannot parse: {line}")
-            cells, inside, ports = cells + 1, True, tuple(tokens[2:])
-            continue
-        if keyword == ".ends":
-            if not inside:
-                raise NetlistError(f"{where}: .ends outside a subcircuit")
-            inside = False
-            continue
-        if keyword == ".end" and not inside:
-            continue
-        if not inside:
-            raise NetlistError(f"{where}: cannot parse outside a subcircuit: {line}")
-
-        # elements
-        known = set(ports) | set(KNOWN_NETS)
-        if keyword[0] == "x":
-            positional = [token for token in tokens if "=" not in token]
-            if len(positional) != 6 or positional[5] not in DEVICES:
-                raise NetlistError(f"{where}: cannot parse device: {line}")
-            nets = positional[1:5]
-        elif keyword[0] == "c":
-            if len(tokens) != 4:
-                raise NetlistError(f"{where}: cannot parse C element: {line}")
-            _, first, second, text = tokens
-            try:
-                value = parse_value(text)
-            except ValueError:
-                raise NetlistError(f"{where}: unreadable value {text} on {tokens[0]}") from None
-            nets = (first, second)
-            if first != second:
-                pair = net_pair(first, second)
-                capacitances[pair] = capacitances.get(pair, 0.0) + value
-        elif keyword[0] == "r":
-            if len(tokens) != 4:
-                raise NetlistError(f"{where}: cannot parse R element: {line}")
-            nets = tokens[1:3]
-        else:
-            raise NetlistError(f"{where}: cannot parse: {line}")
-        unknown = [net for net in nets if net not in known]
-        if unknown:
-            raise NetlistError(f"{where}: {tokens[0]} is on unknown net {unknown[0]}")
-
-    if inside:
-        raise NetlistError(f"{path}: a .subckt has no .ends")
-    if cells != 1:
-        raise NetlistError(f"{path}: {cells} subcircuits, expected one")
-    return ports, capacitances
-
-
 def figures(path):
     """Total capacitance of each gate net and the two gate-to-opposite-drain terms, in fF."""
-    ports, capacitances = read_capacitances(path)
-    missing = [net for net in input_pair.PORTS if net not in ports]
+    netlist = read_netlist(path, read_past=(input_pair.DEVICE,))
+    missing = [net for net in input_pair.PORTS if net not in netlist.ports]
     if missing:
         raise PairCapsError(f"{path}: the subcircuit has no port {missing[0]}")
+    capacitances = netlist.parasitics
 
     def total(net):
-        return sum(value for pair, value in capacitances.items() if net in pair) * 1e15
+        return sum(value for (first, second), value in capacitances.items()
+                   if net in (first, second) and first != second) * 1e15
 
     return {"c_ga_ff": total("ga"), "c_gb_ff": total("gb"),
             "c_da_gb_ff": capacitances.get(net_pair("da", "gb"), 0.0) * 1e15,
