@@ -117,3 +117,17 @@ def test_extracted_pair_with_gb_heavier_fails(tmp_path):
     with pytest.raises(pair_caps.PairCapsError, match="C\\(ga\\).*C\\(gb\\).*beyond 0.1 fF"):
         pair_caps.check_balance(pair_caps.figures(edited))
     assert pair_caps.main([str(edited)]) == 1
+
+
+@pytest.mark.parametrize("device, words", [
+    ("X0 s ga da sg13_hv_nmos w=10u l=0.6u", "cannot parse device"),
+    ("X0 s ga da vss sg13_hv_nmos extra w=10u l=0.6u", "cannot parse device"),
+    ("X0 s ga dx vss sg13_hv_nmos w=10u l=0.6u", "unknown net dx"),
+    ("X0 s ga da vss sg13_hv_pmos w=10u l=0.6u", "cannot parse device"),
+])
+def test_bad_device_lines_fail(tmp_path, device, words):
+    netlist = tmp_path / "pair.spice"
+    lines = (CASES / "pair_caps_known.spice").read_text().splitlines()
+    netlist.write_text("\n".join(device if line.startswith("X0 ") else line for line in lines) + "\n")
+    with pytest.raises(NetlistError, match=words):
+        pair_caps.figures(netlist)
