@@ -1,20 +1,17 @@
 """On-resistance and charge of the transmission gate: python -m leamatch.measure.switch NETLIST RUN_DIR"""
 
 import argparse
-import math
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from leamatch.corners import CORNERS, LIMITS, PROCESSES, Corner
+from leamatch.corners import read_corners as read_shared_corners
 from leamatch.ngspice import NgspiceError, check_subckt, read_columns, run_deck
 from leamatch.ngspice import finite as ngspice_finite
 
 CELL = "transmission_gate"
 PORTS = ("a", "b", "clk", "clkb", "vdd", "vss")
-LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "leamatch.limits.toml"
-CORNERS = ("tt", "slow", "fast")
-PROCESSES = ("tt", "ss", "ff")
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
 
 # on-resistance sweep
@@ -42,18 +39,6 @@ class SwitchError(ValueError):
 
 
 @dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-
-    @property
-    def library(self):
-        return f"mos_{self.process}"
-
-
-@dataclass(frozen=True)
 class Characterisation:
     ron: dict
     charge_with: dict
@@ -70,32 +55,7 @@ def check_netlist(path):
 
 def read_corners(path=LIMITS):
     """The tt, slow and fast corners of the specification's limits file, by name."""
-    path = Path(path)
-    try:
-        limits = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise SwitchError(f"{path}: no such limits file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SwitchError(f"{path}: {error}") from None
-
-    corners = {}
-    for entry in limits.get("corner", []):
-        name = entry.get("name")
-        process = entry.get("process")
-        if process not in PROCESSES:
-            raise SwitchError(f"{path}: corner {name} has process {process!r}, not one of {', '.join(PROCESSES)}")
-        figures = {}
-        for key in ("vdd", "temp"):
-            value = entry.get(key)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise SwitchError(f"{path}: corner {name} has {key} = {value!r}, not a number")
-            figures[key] = float(value)
-        corners[name] = Corner(name, process, figures["vdd"], figures["temp"])
-
-    missing = [name for name in CORNERS if name not in corners]
-    if missing:
-        raise SwitchError(f"{path}: no [[corner]] named {', '.join(missing)}")
-    return {name: corners[name] for name in CORNERS}
+    return read_shared_corners(path, SwitchError)
 
 
 def fresh_folder(run_dir):
