@@ -11,8 +11,13 @@ CELLS := cap_array_r5 cap_array_r4 cap_array_min_unit cap_array_max_unit \
 ANTENNA_CELLS := input_pair cascode_mirror cascode_mirror_p ring_substrate ring_nwell transmission_gate
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
+# cells drawn as schematics that have no layout yet
+SCHEMATIC_CELLS := ota
+BENCHES := ota_ac
+
 GDS := $(CELLS:%=build/gds/%.gds)
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) $(SCHEMATIC_CELLS:%=build/netlist/%.spice)
+BENCH_DECKS := $(BENCHES:%=build/bench/%.spice)
 
 .DELETE_ON_ERROR:
 .PHONY: all venv layout netlist views extracted unit check-layout check-guards antenna characterise \
@@ -42,7 +47,19 @@ build/netlist/%.spice: xschem/%.sch
 	awk '/IS MISSING|(^|[^[:alnum:]_])net[0-9]+/ { print FILENAME ": " $$0; bad = 1 } END { exit bad }' $@
 	grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
 
-netlist: $(NETLISTS)
+# A testbench is a plain deck that finds the cells' symbols in xschem/. xschem writes an empty
+# .subckt for a symbol whose schematic is missing and still exits 0, so every sch_path must exist.
+build/bench/%.spice: xschem/%.sch $(wildcard xschem/*.sym xschem/*.sch)
+	rm -rf build/xschem-home/bench-$*
+	mkdir -p build/xschem-home/bench-$*/.xschem $(@D)
+	HOME=$(CURDIR)/build/xschem-home/bench-$* xschem --rcfile $(XSCHEMRC) -n -s -q -x \
+		--tcl 'set undo_type memory; set top_is_subckt 0; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
+		-o $(@D) -N $(@F) $<
+	awk '/IS MISSING|(^|[^[:alnum:]_])net[0-9]+/ { print FILENAME ": " $$0; bad = 1 } END { exit bad }' $@
+	awk '/^\*\* sch_path: / && system("test -f \"" $$3 "\"") { print FILENAME ": no schematic " $$3; bad = 1 } \
+		END { exit bad }' $@
+
+netlist: $(NETLISTS) $(BENCH_DECKS)
 
 views: layout netlist
 
