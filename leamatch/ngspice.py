@@ -135,3 +135,15 @@ def read_columns(path, columns, error=NgspiceError):
             finite(f"{column} at {path}:{number}", value, error)
         values.append(numbers)
     return values
+
+
+def logical_lines(text):
+    """Lines of a netlist with their + continuations, each as (its text lines, its lower-case tokens)."""
+    blocks = []
+    for line in text.splitlines():
+        if line.lstrip().startswith("+") and blocks:
+            blocks[-1][0].append(line)
+            blocks[-1][1].extend(line.lstrip()[1:].lower().split())
+        else:
+            blocks.append(([line], line.lower().split()))
+    return blocks

@@ -74,3 +74,11 @@ def test_readme_route_example(tmp_path):
     metal2 = kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(10, 0))).merged()
     assert not metal3.is_empty() and (metal3 - metal2).is_empty()
     assert (gds / "shielded_route.gds").is_file()
+
+
+def test_readme_sizing_example(tmp_path):
+    result = run_block(readme_block("choose_tail"), tmp_path)
+    assert result.returncode == 0, result.stderr
+    match = re.fullmatch(r"tail (\d\.\d{3}) mA, 99 devices, (\d+\.\d\d) ns at slow, \[\]\n", result.stdout)
+    assert match, result.stdout
+    assert float(match[2]) <= 9.0

@@ -173,12 +173,30 @@ def test_tail_is_the_smallest_that_settles(tables, corners, switch, chosen):
 
 def test_design_meets_the_plan_by_hand(chosen):
     design, figures, _ = chosen
-    for figure in figures.values():
-        assert figure.gain_db >= 66
-        assert figure.phase_margin >= 60
-        assert figure.current <= ota.CURRENT_LIMIT
-        assert figure.booster_ugf_p > figure.crossover and figure.booster_ugf_n > figure.crossover
+    assert ota.broken_rules(figures) == []
     assert design.devices["top_a"].current == pytest.approx(ota.TOP_RATIO * design.tail)
+
+
+@pytest.mark.parametrize("field, value, words", [
+    ("phase_margin", 59.9, "phase margin 59.9"),
+    ("booster_margin_p", 59.9, "PMOS booster margin"),
+    ("booster_margin_n", 59.9, "NMOS booster margin"),
+    ("gain", 10 ** (65.9 / 20), "dc gain 65.9"),
+    ("swing", 2.39, "swing 2.39"),
+    ("current", 2.501e-3, "current 2.501"),
+    ("booster_gain_p", 10 ** (29.9 / 20), "less than 30 dB"),
+])
+def test_rules_just_past_their_limits(chosen, field, value, words):
+    figures = dict(chosen[1])
+    figures["slow"] = replace(figures["slow"], **{field: value})
+    broken = ota.broken_rules(figures)
+    assert len(broken) == 1 and broken[0].startswith("slow: ") and words in broken[0]
+
+
+def test_booster_below_the_crossover_is_a_broken_rule(chosen):
+    figures = dict(chosen[1])
+    figures["fast"] = replace(figures["fast"], booster_ugf_n=figures["fast"].crossover * 0.99)
+    assert ota.broken_rules(figures) == ["fast: a booster's unity-gain frequency is not above the loop's crossover"]
 
 
 @pytest.mark.parametrize("order", [1, -1], ids=["forward", "backward"])
@@ -285,3 +303,8 @@ def test_hand_equations_against_the_bench(run_dir, tables, corners, switch, chos
     assert abs(hand.gain_db - figures["dc_gain_db"]) <= 3
     assert hand.gbw / 1e6 == pytest.approx(figures["gbw_mhz"], rel=0.20)
     assert hand.current * 1e3 == pytest.approx(printed["idd_ma"], rel=0.05)
+
+
+def test_input_pair_fingers_come_in_fours(chosen):
+    assert chosen[0].devices["in_a"].ng % 4 == 0
+    assert ota.fingers(30.01, multiple=4) == (pytest.approx(30.0, abs=0.05), 4)

@@ -844,16 +844,16 @@ C {lab_pin.sym} 3500 4900 0 1 {name=l407 lab=rnl}
 C {lab_pin.sym} 3500 5020 0 1 {name=l408 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 560 0 0 0 {name=in_a
 model=sg13_hv_nmos
-w=106.37u
+w=106.32u
 l=0.60u
-ng=11
+ng=12
 m=1
 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 860 0 0 1 {name=in_b
 model=sg13_hv_nmos
-w=106.37u
+w=106.32u
 l=0.60u
-ng=11
+ng=12
 m=1
 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 710 180 0 0 {name=tailc
@@ -1292,14 +1292,14 @@ m=1
 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 3540 0 0 {name=d_btc
 model=sg13_hv_nmos
-w=0.52u
+w=0.39u
 l=1.00u
 ng=1
 m=1
 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1100 3180 0 0 {name=d_bcp
 model=sg13_hv_pmos
-w=0.84u
+w=0.57u
 l=1.00u
 ng=1
 m=1
@@ -1327,7 +1327,7 @@ m=1
 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 3540 0 0 {name=d_bcn
 model=sg13_hv_nmos
-w=0.30u
+w=0.24u
 l=1.00u
 ng=1
 m=1

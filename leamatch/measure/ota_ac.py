@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from leamatch.ngspice import NgspiceError, read_columns, run_deck
+from leamatch.ngspice import NgspiceError, logical_lines, read_columns, run_deck
 
 CELL = "ota"
 PORT_COUNT = 9
@@ -245,18 +245,6 @@ def bench_figures(run_dir):
 
 
 # boosting loops
-
-def logical_lines(text):
-    """Each line of a netlist with its + continuations, as (its text lines, its lower-case words)."""
-    blocks = []
-    for line in text.splitlines():
-        if line.lstrip().startswith("+") and blocks:
-            blocks[-1][0].append(line)
-            blocks[-1][1].extend(line.lstrip()[1:].lower().split())
-        else:
-            blocks.append(([line], line.lower().split()))
-    return blocks
-
 
 def break_nets(text, nets, source=RUN_CELLS):
     """The netlist with every MOS gate of .subckt ota on each net moved to NET_brk, and a voltage

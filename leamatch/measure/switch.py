@@ -7,7 +7,7 @@ from pathlib import Path
 
 from leamatch.corners import CORNERS, LIMITS, PROCESSES, Corner
 from leamatch.corners import read_corners as read_shared_corners
-from leamatch.ngspice import NgspiceError, check_subckt, read_columns, run_deck
+from leamatch.ngspice import NgspiceError, check_subckt, logical_lines, read_columns, run_deck
 from leamatch.ngspice import finite as ngspice_finite
 
 CELL = "transmission_gate"
@@ -141,18 +141,6 @@ def check_ron(resistance, limit=RON_LIMIT):
     if resistance > limit:
         raise SwitchError(f"worst typical on-resistance {resistance:.4g} ohm is above {limit:g} ohm")
     return resistance
-
-
-def logical_lines(text):
-    """Lines of a netlist with their + continuations, each as (its text lines, its lower-case tokens)."""
-    blocks = []
-    for line in text.splitlines():
-        if line.lstrip().startswith("+") and blocks:
-            blocks[-1][0].append(line)
-            blocks[-1][1].extend(line.lstrip()[1:].lower().split())
-        else:
-            blocks.append(([line], line.lower().split()))
-    return blocks
 
 
 def is_dummy(tokens):

@@ -2,7 +2,7 @@
 
 leamatch is a Python library of layout primitives for the 3.3 V devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos and cap_cmim). We prove it on a real block, the double-delay, single-OTA, double-sampled switched-capacitor resonator of a 10.7 MHz bandpass delta-sigma modulator, together with its fully differential OTA and CMFB. The modulator shares its chip with a digital decimator, so supply rejection is the figure that matters most.
 
-A primitive is a Python function that writes a Magic Tcl script, and Magic in batch turns the script into GDS. The schematics and testbenches are drawn in xschem and simulated with ngspice on the kit's models. The first cells built are the two capacitor arrays of the resonator, `cap_array_r5` and `cap_array_r4`, and two arrays of the smallest and largest unit that the generator draws, `cap_array_min_unit` and `cap_array_max_unit`. The OTA's input pair (`input_pair`), its tail mirror (`cascode_mirror`, with a PMOS variant `cascode_mirror_p`) and the two guard rings (`ring_substrate` and `ring_nwell`) follow, and then the resonator's switch (`transmission_gate`) and the shielded route of its summing nodes (`shielded_route`). The documents in `doc/` describe the resonator as planned, the built cells and the reviews of the plan.
+A primitive is a Python function that writes a Magic Tcl script, and Magic in batch turns the script into GDS. The schematics and testbenches are drawn in xschem and simulated with ngspice on the kit's models. The first cells built are the two capacitor arrays of the resonator, `cap_array_r5` and `cap_array_r4`, and two arrays of the smallest and largest unit that the generator draws, `cap_array_min_unit` and `cap_array_max_unit`. The OTA's input pair (`input_pair`), its tail mirror (`cascode_mirror`, with a PMOS variant `cascode_mirror_p`) and the two guard rings (`ring_substrate` and `ring_nwell`) follow, and then the resonator's switch (`transmission_gate`) and the shielded route of its summing nodes (`shielded_route`). The OTA (`ota`) is sized by hand equations and drawn as a schematic with its `ota_ac` bench; its layout comes later. The documents in `doc/` describe the resonator as planned, the built cells and the reviews of the plan.
 
 ## Building an array of your own
 
@@ -71,6 +71,23 @@ print(shielded_route.length(shielded_route.PLAN["path"]), [port.name for port in
 
 `path` gives the points of the centre line between the two wires in um, `width` the width of each wire, `space` every space (between the wires, and from each wire to its shield) and `shield_width` the width of each shield. The wires are `sa`, on the left of the path's direction, and `sb`; both are ports at the first point and are labelled again at the last. The resonator's route is 150 um long with two bends, 0.3 um wires at 1.0 um spaces on Metal4 over a Metal3 plane. `doc/routes.rst` describes the cell and its capacitance.
 
+## Sizing the OTA
+
+The OTA is a fully differential, gain-boosted folded cascode with an NMOS input pair, four boosting amplifiers with clamped outputs, and its bias from `ibias`. Its sizes come from hand equations in `leamatch/sizing/`, which read gm/Id tables of the kit's models and the switch cell's on-resistance and capacitance, and pick the smallest tail current that settles in 9 ns at the slow corner:
+
+```python
+from leamatch.corners import read_corners
+from leamatch.sizing import ota
+
+corners = read_corners()
+switch = ota.measure_switches(corners)
+design, figures, settling = ota.choose_tail(ota.Tables(), corners, switch)
+print(f"tail {design.tail * 1e3:.3f} mA, {len(design.devices)} devices, "
+      f"{settling['slow'].total * 1e9:.2f} ns at slow, {ota.broken_rules(figures)}")
+```
+
+`python -m leamatch.sizing.ota` prints the sizes, the predicted figures at each corner and the planted faults' predictions, `python -m leamatch.sizing.schematic` writes the sizes into `xschem/ota.sch` (`--check` only compares), and `python -m leamatch.sizing.devices` makes the tables again. The `ota_ac` bench (`xschem/ota_ac.sch`) measures the gain, GBW, phase margin, CMRR, supply current and each boosting loop's margin in the resonator's dump phase. `doc/ota.rst` describes the circuit, its sizing and its figures.
+
 ## The modulator model
 
 The behavioural model of the fourth-order modulator gives the peak SNDR for a set of OTA, capacitor, noise and clock figures. From Python, with the OTA at the gain row's limit, the clock's jitter requirement and kT/C noise:
@@ -133,6 +150,7 @@ DRC is the kit's KLayout deck, run by signoff. LVS is signoff's own check, in wh
 | `leamatch/checks/` | our own checks of built views, such as the common-centroid check of an array's GDS |
 | `leamatch/measure/` | measurements on extracted netlists, such as the capacitor read-out of an array |
 | `leamatch/model/` | the behavioural model of the modulator, its SNDR estimator and the report of its figures |
+| `leamatch/sizing/` | the OTA's sizing: gm/Id tables of the kit's devices, the switch's figures, the hand equations and the schematic writer |
 | `layout/guards.toml` | the guard rings and shields that each cell must have |
 | `xschem/` | schematics |
 | `signoff/leamatch.toml` | the sign-off configuration |
