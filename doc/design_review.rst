@@ -255,3 +255,23 @@ The behavioural model (*The behavioural model*) had one review when it was first
      - The document says so.
      - The model's document.
 
+
+Found while sizing the OTA
+--------------------------
+
+The OTA's sizing reads the switch cell's capacitance instead of taking the plan's figure, and that gave one finding against the plan's settling budget. No limit was eased, and the architecture is unchanged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - The plan counts about 20 fF for each summing-side switch, an open gate's junction and overlap. A closed ``transmission_gate`` shows 207 fF at ``a`` in its schematic and 174 fF after extraction, the channel of its 48 um of PMOS and 16 um of NMOS. With two closed gates on each summing node and two on each output, beta is 0.63 and the load 2.3 pF, not the 0.73 and 1.6 pF on which the plan's settling budget (7.5 ns at tt, 9 ns at slow) rests, and the slew rate for a given tail current falls by a third.
+     - medium
+     - The sizing takes the switch's figures from the cell at each corner and keeps the smallest tail current that settles within 9 ns at slow with them: 0.650 mA, with 8.49 ns at tt and 8.96 ns at slow predicted and 2.18 mA at tt on the schematic. The settle bench on the resonator is the judge.
+     - The sizing's report and its tests (``tests/test_sizing_ota.py``), *The OTA*, and the settle row (planned).

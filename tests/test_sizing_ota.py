@@ -10,6 +10,7 @@ import pytest
 
 from leamatch.corners import read_corners
 from leamatch.measure import ota_ac
+from leamatch.ngspice import run_deck
 from leamatch.sizing import SizingError, ota, schematic
 from leamatch.sizing.settling import closed_loop_poles, error, linear_time, settle
 from leamatch.sizing.switches import SwitchFigures
@@ -308,3 +309,33 @@ def test_hand_equations_against_the_bench(run_dir, tables, corners, switch, chos
 def test_input_pair_fingers_come_in_fours(chosen):
     assert chosen[0].devices["in_a"].ng % 4 == 0
     assert ota.fingers(30.01, multiple=4) == (pytest.approx(30.0, abs=0.05), 4)
+
+
+CHARGE_DECK = """\
+closed switch charged through a ramp, a second look at its capacitance
+.lib {models}/cornerMOShv.lib mos_tt
+.include {netlist}
+.temp 27
+.options reltol=1e-6 abstol=1e-15 chgtol=1e-20
+vsupply vdd 0 dc 3.3
+von on 0 dc 3.3
+voff off 0 dc 0
+xclosed a b on off vdd 0 transmission_gate
+va a 0 pwl(0 1.45 1n 1.45 11n 1.55 20n 1.55)
+.control
+tran 10p 20n
+let charge = integ(-i(va))
+meas tran moved find charge at=20n
+meas tran start find charge at=1n
+let c_tran = (moved - start) / 0.1
+print c_tran
+.endc
+.end
+"""
+
+
+def test_switch_capacitance_against_a_charge_run(run_dir, corners, switch):
+    # the closed gate's capacitance at a, from the charge a ramp of 0.1 V puts on it
+    netlist = built("build/netlist/transmission_gate.spice", "netlist")
+    values = run_deck(CHARGE_DECK.format(models=MODELS, netlist=netlist), run_dir, ("c_tran",))
+    assert values["c_tran"] == pytest.approx(switch["tt"].c_on, rel=0.05)
