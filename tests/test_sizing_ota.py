@@ -13,7 +13,6 @@ from leamatch.measure import ota_ac
 from leamatch.ngspice import run_deck
 from leamatch.sizing import SizingError, ota, schematic
 from leamatch.sizing.settling import closed_loop_poles, error, linear_time, settle
-from leamatch.sizing.switches import SwitchFigures
 
 ROOT = Path(__file__).resolve().parents[1]
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "models")
@@ -146,7 +145,7 @@ def test_unknown_corner(tables, corners, switch, chosen):
     design = chosen[0]
     nowhere = replace(corners["tt"], name="nowhere")
     with pytest.raises(SizingError, match="no corner 'nowhere'"):
-        ota.predict(design, tables, nowhere, switch["tt"], switch["tt"])
+        ota.predict(design, tables, nowhere, switch["tt"])
 
 
 def test_unknown_kit(tables, corners, switch):
@@ -295,7 +294,7 @@ def test_hand_equations_against_the_bench(run_dir, tables, corners, switch, chos
     log = bench_run(run_dir, "print @n.xota.xin_a.nsg13_hv_nmos[gm] @n.xota.xin_a.nsg13_hv_nmos[ids]")
     printed = {match[1]: float(match[2]) for match in re.finditer(r"^(\S+) = (\S+)$", log, re.M)}
     figures = ota_ac.bench_figures(run_dir)
-    hand = ota.predict(design, tables, corners["tt"], switch["tt"], switch["tt"])
+    hand = ota.predict(design, tables, corners["tt"], switch["tt"])
 
     # the pair's gm at its own current, then the gain, the GBW and the supply current
     gm = printed["@n.xota.xin_a.nsg13_hv_nmos[gm]"]
@@ -339,3 +338,52 @@ def test_switch_capacitance_against_a_charge_run(run_dir, corners, switch):
     netlist = built("build/netlist/transmission_gate.spice", "netlist")
     values = run_deck(CHARGE_DECK.format(models=MODELS, netlist=netlist), run_dir, ("c_tran",))
     assert values["c_tran"] == pytest.approx(switch["tt"].c_on, rel=0.05)
+
+
+def test_switch_figures_need_the_netlist(tmp_path, corners):
+    from leamatch.sizing import switches
+    with pytest.raises(SizingError, match="no netlist of the switch"):
+        switches.measure(tmp_path / "absent.spice", tmp_path / "runs", corners["tt"], 1.5)
+
+
+def test_no_tail_current_settles(tables, corners, switch):
+    with pytest.raises(SizingError, match="no tail current from 0.3 to 0.3 mA"):
+        ota.choose_tail(tables, corners, switch, start=0.3e-3, stop=0.3e-3)
+
+
+@pytest.mark.parametrize("ratio, expected", [(1.0, 0.0), (1.5, 0.0)])
+def test_linear_time_inside_the_band_at_once(ratio, expected):
+    assert linear_time([complex(-1e9)], ratio) == expected
+
+
+@pytest.mark.parametrize("ratio", [0.0, -1e-3])
+def test_linear_time_needs_a_band(ratio):
+    with pytest.raises(SizingError, match="band must be positive"):
+        linear_time([complex(-1e9)], ratio)
+
+
+def test_threshold_shift_against_the_gate_voltage_at_one_current(run_dir, tables, corners):
+    # second look: with the source 0.3 V above the body, the gate must rise by about the threshold's
+    # shift to keep the same current in moderate inversion
+    slow = corners["slow"]
+    shift = tables.threshold_shift(ota.NMOS, slow, 0.6, 0.3)
+    deck = f"""\
+NMOS gate voltage at 20 uA with its source on and 0.3 V above its body
+.lib {MODELS}/cornerMOShv.lib mos_ss
+.temp 125
+xm drain gate source 0 sg13_hv_nmos w=10u l=0.6u ng=1
+vsource source 0 dc 0
+vdrain drain source dc 0.8
+vgate gate source dc 0
+.control
+dc vgate 0.5 1.2 0.0005
+meas dc vgs_zero when i(vdrain)=-20e-6
+alter vsource dc = 0.3
+dc vgate 0.5 1.2 0.0005
+meas dc vgs_raised when i(vdrain)=-20e-6
+.endc
+.end
+"""
+    values = run_deck(deck, run_dir, ("vgs_zero", "vgs_raised"))
+    assert 0.05 < shift < 0.12
+    assert values["vgs_raised"] - values["vgs_zero"] == pytest.approx(shift, rel=0.25)

@@ -16,6 +16,7 @@ from leamatch.sizing import SizingError
 from leamatch.sizing import devices as device_tables
 from leamatch.sizing import switches
 from leamatch.sizing.settling import closed_loop_poles, settle
+from leamatch.sizing.settling import error as step_error
 
 KIT = "ihp-sg13g2"
 NMOS = "sg13_hv_nmos"
@@ -81,7 +82,8 @@ CLAMP_WIDTH = 2.0
 CLAMP_LENGTH = 0.45
 CLAMP_RATIO = 4
 
-# bias branches
+# bias branches, from the 20 uA that ibias brings
+REFERENCE_CURRENT = 20e-6
 BRANCH = 5e-6
 STRING_TAP = 5e-6
 RPPD_WIDTH = 0.5
@@ -323,9 +325,8 @@ def bias(design, tables, corners):
     def source(name, drain, current):
         mos(name, PMOS, drain, "vbpl", "vdd", "vdd", current, DENSITY_P, 1.0)
 
-    reference = 20e-6
-    mos("ref", NMOS, "refx", "ibias", "vss", "vss", reference, DENSITY_N, 1.0)
-    mos("refc", NMOS, "ibias", "vbtc", "refx", "vss", reference, DENSITY_N, 0.6)
+    mos("ref", NMOS, "refx", "ibias", "vss", "vss", REFERENCE_CURRENT, DENSITY_N, 1.0)
+    mos("refc", NMOS, "ibias", "vbtc", "refx", "vss", REFERENCE_CURRENT, DENSITY_N, 0.6)
 
     # PMOS L 1 line
     sink("k_bpl", "vbpl", BRANCH)
@@ -419,7 +420,6 @@ class Operating:
     gm: float
     gds: float
     cgate: float
-    cgd: float
     cdrain: float
     csource: float
     vgs: float
@@ -435,7 +435,6 @@ def operating(tables, corner, device, vds):
     gm = point.gm_id * device.current
     return Operating(gm=gm, gds=gm / point.gm_gds,
                      cgate=point.cgate_ff_um * device.w * 1e-15,
-                     cgd=point.cgdo_ff_um * device.w * 1e-15,
                      cdrain=(point.cjd_ff_um * junction_share(device.ng, "d") + point.cgdo_ff_um) * device.w * 1e-15,
                      csource=(point.cjs_ff_um * junction_share(device.ng, "s")) * device.w * 1e-15,
                      vgs=point.vgs, vdsat=point.vdsat)
@@ -461,7 +460,6 @@ class Figures:
     crossover: float
     f_fold: float
     f_sink: float
-    f_switch: float
     phase_margin: float
     booster_ugf_p: float
     booster_ugf_n: float
@@ -530,18 +528,13 @@ class Transconductor:
         return self.gm / network.load(f) * lag
 
 
-def switch_load(switch, scale):
-    return replace(switch, ron=switch.ron / scale, c_on=switch.c_on * scale, c_off=switch.c_off * scale)
-
-
-def predict(design, tables, corner, switch, input_switch, vdd=None, switch_scale=1.0):
-    """The OTA's figures at a corner, by hand equations on the tables, in the resonator's dump phase."""
-    vdd = corner.vdd if vdd is None else vdd
+def predict(design, tables, corner, switch):
+    """The OTA's figures at a corner, by hand equations on the tables, in the resonator's dump phase,
+    with the switch cell's figures at that corner for every switch around it."""
     d = design.devices
-    sized = switch_load(switch, switch_scale)
 
     # drain-source voltages at balance, within the tables' 0.4 to 1.5 V
-    fold_v = vdd - REFERENCE_DROP
+    fold_v = corner.vdd - REFERENCE_DROP
     def span(value):
         return min(max(value, 0.4), 1.5)
     in_ = operating(tables, corner, d["in_a"], span(fold_v - VCM + 0.9))
@@ -574,19 +567,18 @@ def predict(design, tables, corner, switch, input_switch, vdd=None, switch_scale
                                                  shielded_route.PLAN["width"], shielded_route.PLAN["space"])
     c_in = in_.cgate
     c_sum = (CS + ARRAY_WIRING + route_vss + 2 * route_between + c_in
-             + SUMMING_SWITCHES_ON * sized.c_on + SUMMING_SWITCHES_OFF * sized.c_off)
+             + SUMMING_SWITCHES_ON * switch.c_on + SUMMING_SWITCHES_OFF * switch.c_off)
     beta = CH / (CH + c_sum)
     series = CH * c_sum / (CH + c_sum)
     c_ota = pc.cdrain + nc.cdrain
-    c_out = (c_ota + NEXT_CS + CMFB_LOAD + OUTPUT_WIRING + input_switch.c_on
-             + (OUTPUT_SWITCHES_ON - 1) * sized.c_on + OUTPUT_SWITCHES_OFF * sized.c_off)
+    c_out = (c_ota + NEXT_CS + CMFB_LOAD + OUTPUT_WIRING
+             + OUTPUT_SWITCHES_ON * switch.c_on + OUTPUT_SWITCHES_OFF * switch.c_off)
     c_load = c_out + series
 
     c_fold = top.cdrain + in_.cdrain + pc.csource + pc.cgate + bp_in.cgate
     c_sink = 2 * sink.cdrain + nc.csource + nc.cgate + bn_in.cgate
     f_fold = pc.gm / (2 * math.pi * c_fold)
     f_sink = nc.gm / (2 * math.pi * c_sink)
-    f_switch = 1 / (2 * math.pi * CH_PATH_SWITCHES * sized.ron * series)
     # boosting loops: the booster's gm into its output node, the folding node and its own folding
     # node as the next poles
     c_gp = pc.cgate + bp_c.cdrain + bp_m.cdrain + cl_p.csource + cl_n.csource
@@ -600,8 +592,8 @@ def predict(design, tables, corner, switch, input_switch, vdd=None, switch_scale
 
     # the loop in the dump phase: the OTA into its load and the feedback network, whose Ch path has
     # two switches in series and whose Cs path has the summing-side switch and the input switch
-    network = Network(c_out=c_out, c_par=c_sum - CS, ron_ch=CH_PATH_SWITCHES * sized.ron,
-                      ron_cs=sized.ron + input_switch.ron)
+    network = Network(c_out=c_out, c_par=c_sum - CS, ron_ch=CH_PATH_SWITCHES * switch.ron,
+                      ron_cs=2 * switch.ron)
     amplifier = Transconductor(gm=in_.gm, fold=f_fold, sink=f_sink, boost_fold=ugf_p, boost_sink=ugf_n)
     gbw = network.unity(lambda f: amplifier.gain(f, network))
     crossover = network.unity(lambda f: amplifier.gain(f, network) * network.beta(f))
@@ -614,11 +606,8 @@ def predict(design, tables, corner, switch, input_switch, vdd=None, switch_scale
     swing = 4 * min(upper, lower)
 
     return Figures(corner.name, in_.gm, c_in, c_sum, beta, c_out, c_load, gain, gain_bp, gain_bn, gbw,
-                   crossover, f_fold, f_sink, f_switch, margin, ugf_p, ugf_n, margin_p, margin_n, swing,
+                   crossover, f_fold, f_sink, margin, ugf_p, ugf_n, margin_p, margin_n, swing,
                    supply_current(design), c_gp)
-
-
-REFERENCE_CURRENT = 20e-6
 
 
 def supply_current(design):
@@ -666,7 +655,7 @@ def evaluate(tail, tables, corners, switch, kit=KIT):
     if kit != KIT:
         raise SizingError(f"unknown kit {kit!r}, the sizing knows {KIT} only")
     built = design(tail, tables, corners)
-    figures = {name: predict(built, tables, corner, switch[name], switch[name]) for name, corner in corners.items()}
+    figures = {name: predict(built, tables, corner, switch[name]) for name, corner in corners.items()}
     settling = {name: settling_time(built, figures[name]) for name in corners}
     return built, figures, settling
 
@@ -701,10 +690,9 @@ def fault_predictions(built, tables, corners, switch):
     """The figure each planted fault of the plan is predicted to give."""
     slow = corners["slow"]
     halved = with_input_halved(built)
-    figures = predict(halved, tables, slow, switch["slow"], switch["slow"])
+    figures = predict(halved, tables, slow, switch["slow"])
     settling = settling_time(halved, figures)
     poles = closed_loop_poles(figures.crossover, figures.phase_margin)
-    from leamatch.sizing.settling import error as step_error
     residue = abs(step_error(poles, PHASE - settling.slewing - settling.recovery)) * settling.knee / (STEP / 2)
     units = ARRAY["ch_ap"]
     ratio_error = units / (units - 1) - 1
@@ -818,13 +806,13 @@ def main(argv=None):
     try:
         corners = read_corners(args.limits)
         switch = measure_switches(corners, args.runs)
+        if args.kit != KIT:
+            raise SizingError(f"unknown kit {args.kit!r}, the sizing knows {KIT} only")
         tables = Tables()
         if args.tail is None:
             built, figures, settling = choose_tail(tables, corners, switch)
         else:
-            built, figures, settling = evaluate(args.tail, tables, corners, switch, args.kit)
-        if args.kit != KIT:
-            raise SizingError(f"unknown kit {args.kit!r}, the sizing knows {KIT} only")
+            built, figures, settling = evaluate(args.tail, tables, corners, switch)
         faults = fault_predictions(built, tables, corners, switch)
     except (SizingError, CornerError, NgspiceError, OSError) as error:
         print(f"ota sizing: {error}", file=sys.stderr)
