@@ -259,7 +259,7 @@ The behavioural model (*The behavioural model*) had one review when it was first
 Found while sizing the OTA
 --------------------------
 
-The OTA's sizing reads the switch cell's capacitance instead of taking the plan's figure, and that gave one finding against the plan's settling budget. No limit was eased, and the architecture is unchanged.
+The OTA's sizing reads the switch cell's capacitance instead of taking the plan's figure, which gave one finding against the plan's settling budget; a transient of the dump phase gave a second. No limit was eased, and the architecture is unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -275,3 +275,8 @@ The OTA's sizing reads the switch cell's capacitance instead of taking the plan'
      - medium
      - The sizing takes the switch's figures from the cell at each corner and keeps the smallest tail current that settles within 9 ns at slow with them: 0.650 mA, with 8.49 ns at tt and 8.96 ns at slow predicted and 2.18 mA at tt on the schematic. The settle bench on the resonator is the judge.
      - The sizing's report and its tests (``tests/test_sizing_ota.py``), *The OTA*, and the settle row (planned).
+   * - S2
+     - At slow, a dump-phase transient of the OTA schematic with the extracted switch and array cells fails the 10 ns row; the hand equations predict 8.96 ns.
+     - high
+     - None yet; the row stays pending.
+     - The settle row (planned).

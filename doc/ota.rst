@@ -107,7 +107,7 @@ Sizing
 
 The sizing steps the tail current in 25 uA steps from 0.3 mA and keeps the first that settles within 9 ns at the slow corner, and checks the plan's rules on every figure. ``python -m leamatch.sizing.ota`` prints the sizes, the figures, the settling and the faults' predictions, and exits non-zero when a rule is missed. ``python -m leamatch.sizing.schematic`` writes the sizes into ``xschem/ota.sch`` by instance name, and a test fails when the two disagree.
 
-The sizing picks 0.650 mA of tail current, and predicts 8.96 ns of settling at the slow corner (4.31 ns slewing, 0.51 ns booster recovery, 4.14 ns linear). The main sizes:
+The sizing picks 0.650 mA of tail current, and predicts 8.96 ns of settling at the slow corner (4.31 ns slewing, 0.51 ns booster recovery, 4.14 ns linear). A transient of the dump phase at the slow corner, with the OTA schematic and the extracted switch and array cells, fails the 10 ns row. The main sizes:
 
 .. list-table::
    :header-rows: 1

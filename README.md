@@ -73,7 +73,7 @@ print(shielded_route.length(shielded_route.PLAN["path"]), [port.name for port in
 
 ## Sizing the OTA
 
-The OTA is a fully differential, gain-boosted folded cascode with an NMOS input pair, four boosting amplifiers with clamped outputs, and its bias from `ibias`. Its sizes come from hand equations in `leamatch/sizing/`, which read gm/Id tables of the kit's models and the switch cell's on-resistance and capacitance, and pick the smallest tail current that settles in 9 ns at the slow corner:
+The OTA is a fully differential, gain-boosted folded cascode with an NMOS input pair, four boosting amplifiers with clamped outputs, and its bias from `ibias`. Its sizes come from hand equations in `leamatch/sizing/`, which read gm/Id tables of the kit's models and the switch cell's on-resistance and capacitance, and pick the smallest tail current that the hand equations settle in 9 ns at the slow corner (a transient of the dump phase fails 10 ns there):
 
 ```python
 from leamatch.corners import read_corners
