@@ -13,7 +13,7 @@ XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 # cells drawn as schematics that have no layout yet
 SCHEMATIC_CELLS := ota
-BENCHES := ota_ac
+BENCHES := ota_ac ota_powerup
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(SCHEMATIC_CELLS:%=build/netlist/%.spice)

@@ -137,6 +137,31 @@ def read_columns(path, columns, error=NgspiceError):
     return values
 
 
+def read_values(path, names, error=NgspiceError):
+    """The `name = value` lines of a print into a file; every name must be there once, finite."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: no such file")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        try:
+            value = float(match[2]) if match else math.nan
+        except ValueError:
+            value = math.nan
+        if not match or not math.isfinite(value):
+            raise error(f"{path}:{number}: not a name and a finite number: {line.strip()}")
+        if match[1] in values:
+            raise error(f"{path}:{number}: {match[1]} is given twice")
+        values[match[1]] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise error(f"{path}: no {', '.join(missing)}")
+    return values
+
+
 def logical_lines(text):
     """Lines of a netlist with their + continuations, each as (its text lines, its lower-case tokens)."""
     blocks = []

@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from leamatch import ngspice
 from leamatch.ngspice import NgspiceError, logical_lines, read_columns, run_deck
 
 CELL = "ota"
@@ -83,28 +84,7 @@ def same_sweep(first, second, source):
 
 
 def read_values(path, names):
-    """The `name = value` lines of a print into a file; every name must be there once, finite."""
-    path = Path(path)
-    if not path.is_file():
-        raise OtaAcError(f"{path}: no such file")
-    values = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        try:
-            value = float(match[2]) if match else math.nan
-        except ValueError:
-            value = math.nan
-        if not match or not math.isfinite(value):
-            raise OtaAcError(f"{path}:{number}: not a name and a finite number: {line.strip()}")
-        if match[1] in values:
-            raise OtaAcError(f"{path}:{number}: {match[1]} is given twice")
-        values[match[1]] = value
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise OtaAcError(f"{path}: no {', '.join(missing)}")
-    return values
+    return ngspice.read_values(path, names, OtaAcError)
 
 
 # readings
