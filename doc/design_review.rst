@@ -259,7 +259,7 @@ The behavioural model (*The behavioural model*) had one review when it was first
 Found while sizing the OTA
 --------------------------
 
-The OTA's sizing reads the switch cell's capacitance instead of taking the plan's figure, which gave one finding against the plan's settling budget; a transient of the dump phase gave a second. No limit was eased, and the architecture is unchanged.
+The OTA's sizing reads the switch cell's capacitance instead of taking the plan's figure, which gave one finding against the plan's settling budget; a transient of the dump phase gave a second, and a supply ramp a third. No limit was eased, and the architecture is unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -280,3 +280,8 @@ The OTA's sizing reads the switch cell's capacitance instead of taking the plan'
      - high
      - None yet; the row stays pending.
      - The settle row (planned).
+   * - S3
+     - From a supply ramp with no initial condition the bias stays at zero current: ``vbtc`` and ``vbpl`` each hold the other off.
+     - high
+     - The device ``start`` lifts ``vbtc`` while ``ibias`` is high.
+     - ``ota_powerup``, its goal and the fault ``start_device_removed``.

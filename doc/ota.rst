@@ -89,7 +89,7 @@ A clamp pair holds every booster output within 0.3 V of its bias. The PMOS clamp
 Bias
 ----
 
-``ibias`` enters a reference diode-connected through its cascode (``ref``, ``refc``), and its node is the gate line of every NMOS current source of 1 um. The NMOS sinks of the bias branches are cascoded like the reference, so that their drain voltage does not move their current. A PMOS diode (``d_bpl``) makes the gate line of the PMOS current sources of 1 um, and diodes at chosen densities give the gates of the tail cascode and of the boosters' cascodes at the voltages that the slow corner needs. Each of those cascodes has its source above its body, so the sizing adds the threshold shift that a one-device run of the kit's model gives at that voltage (0.08 V for the tail cascode and 0.17 V for the PMOS booster cascode at slow). The tail's lower device then keeps 0.21 to 0.29 V across it over the corners, against 0.19 to 0.26 V of saturation voltage, which is a small margin.
+``ibias`` enters a reference diode-connected through its cascode (``ref``, ``refc``), and its node is the gate line of every NMOS current source of 1 um. The NMOS sinks of the bias branches are cascoded like the reference, so that their drain voltage does not move their current. A PMOS diode (``d_bpl``) makes the gate line of the PMOS current sources of 1 um, and diodes at chosen densities give the gates of the tail cascode and of the boosters' cascodes at the voltages that the slow corner needs. Each of those cascodes has its source above its body, so the sizing adds the threshold shift that a one-device run of the kit's model gives at that voltage (0.08 V for the tail cascode and 0.17 V for the PMOS booster cascode at slow). The tail's lower device then keeps 0.21 to 0.29 V across it over the corners, against 0.19 to 0.26 V of saturation voltage, which is a small margin. The bias starts by itself: while it carries no current, the source of ``ibias`` pulls that node toward vdd, and the device ``start`` (drain on vdd, gate on ``ibias``, source on ``vbtc``) lifts ``vbtc`` until the reference's cascode conducts, after which its gate sits 0.20 to 0.33 V below its source (``ota_powerup`` at the three corners) and it is off.
 
 The boosters' references come from two rppd strings. On the PMOS side a string from vdd has taps 0.15, 0.45 and 0.75 V below vdd. The middle tap is ``vrefp``, so the folding nodes sit 0.45 V below vdd and ripple on vdd stays common mode. The other taps feed replicas of the PMOS cascode whose gates are the bias of ``gpa`` and ``gpb`` moved 0.3 V up and down, and the clamps' replicas below them give the clamp gates. The NMOS side mirrors this from vss, with ``vrefn`` at 0.4 V. The top sources are biased by a replica of a top source and its cascode, with the replica's drain at ``vrefp`` through a cascode on the replica gate ``grp``, so the top sources carry 1.25 times the tail at their own drain voltage.
 
@@ -255,7 +255,7 @@ Figures
      -
      - at most 10 (9 by the sizing rule)
 
-Over 30 seeds at tt, the CMRR at 10.7 MHz lies between 62.0 and 86.0 dB, and each booster keeps at least 61.5 degrees of margin. On the symmetric schematic the CMRR reads the bench's floor of 200 dB.
+Over 30 seeds at tt, the CMRR at 10.7 MHz lies between 62.2 and 86.3 dB, and each booster keeps at least 61.8 degrees of margin. On the symmetric schematic the CMRR reads the bench's floor of 200 dB.
 
 The hand equations and the bench agree on the main loop within 1 degree and 9 % of crossover, and on the PMOS boosters within 2 degrees and 13 % of unity-gain frequency. For the NMOS boosters the hand figure treats the NMOS cascode's whole gate capacitance as the booster's load, while the bench shows about two thirds of it, because the sink drain follows the cascode's gate. The hand unity-gain frequency is therefore low and the hand margin high, and the bench, whose loop-gain run voids the run below 60 degrees, is the judge. The DC gain by hand is 1 to 3 dB above the bench's, and the GBW 12 to 14 % below it. A test holds the pair's gm within 5 %, the gain within 3 dB, the GBW within 20 % and the current within 5 % of the bench at tt.
 
@@ -292,6 +292,17 @@ The deck prints ``idd_ma`` at its operating point, writes the node voltages with
 - For each boosting loop the post script copies the run's netlist with the cascode gates on ``gpa``, ``gpb``, ``gna`` or ``gnb`` moved to a net of their own, injects voltage and current between the two as for the main loop, and prints ``booster_*_pm_deg`` and ``booster_*_ugf_mhz``. The copy starts from the bench's node voltages, which cuts each operating point from about 2 s of gmin stepping to one Newton solve, and its operating point must equal the bench's within 1e-6. A margin below 60 degrees voids the run.
 
 One run of the bench and its post script takes about 9 s of CPU with the schematic switches and about 26 s with signoff's extracted switches, whose fingers are separate devices. ``signoff run`` runs it at three corners, three more at 3.3 V and over 30 seeds for the cmrr row.
+
+The ota_powerup bench
+---------------------
+
+``xschem/ota_powerup.sch`` starts the OTA from an unpowered state. The deck first finds the operating point from ngspice's own start. It then ramps the supply and vcm from 0 V in the time of its parameter ``ramp`` (10 ns and 10 us in ``signoff run``) with no ``.ic`` or ``.nodeset``, and simulates 20 us past the ramp with gear integration at a relative tolerance of 1e-4 and a 50 ns maximum step. ``ibias`` comes from a source of 20 uA that cannot pull its node above vdd. Each output feeds the opposite input through 200 kOhm, each input has 200 kOhm to vcm, and each output carries 2 pF to vss and 0.25 pF to ``cmc``, which follows the SC CMFB's law, vbn + Vocm - vcm.
+
+The post script ``leamatch/measure/ota_powerup.py`` prints ``t_bias_us``: the time after the ramp from which the supply current and ``vbtc`` stay within 5 % and 50 mV of the operating point, counted at the first sample of that stretch. When either is outside at the window's end, the bias never started, and the figure is the window's 20 us. An operating point below 0.5 mA is refused, as it is not the working one. The script also prints ``start_off_v``, ``vbtc`` less ``ibias`` at the operating point.
+
+No row of the specification reads this bench, and signoff runs only the benches that rows read. A row of the project's own, ``bias_start`` in ``signoff/leamatch.toml``, therefore runs it at the three corners and both ramps with a bound of 2 us, the CMFB start-up row's. The row is judged after extraction, so while the OTA has no layout a goal holds its schematic figure to the same 2 us, and the fault ``start_device_removed`` takes the device ``start`` out of the schematic and must fail the row.
+
+With ``signoff sim signoff/leamatch.toml ota_powerup --schematic``, the bias is within its bands 0.34, 0.39 and 0.29 us after the 10 ns ramp at tt, slow and fast, and already at the ramp's end after the 10 us ramp. Over 30 seeds at tt after the 10 ns ramp it takes 0.33 to 0.35 us, and ``start_off_v`` lies between 0.22 and 0.28 V.
 
 Open
 ----

@@ -107,7 +107,7 @@ def test_a_ramp_outside_the_window_fails(ramp):
 
 def write_run(folder, supply=3.3, operating=None, columns="time idd vbtc vsup"):
     folder.mkdir(parents=True, exist_ok=True)
-    values = {"idd_op": IDD, "vbtc_op": VBTC, "vdd_op": 3.3, "ramp_end": RAMP} | (operating or {})
+    values = {"idd_op": IDD, "vbtc_op": VBTC, "vdd_op": 3.3, "ibias_op": 0.85, "ramp_end": RAMP} | (operating or {})
     (folder / OPERATING_POINT).write_text("".join(f"{name} = {value:.12e}\n" for name, value in values.items()))
     ramp = np.minimum(TIME / RAMP, 1.0)
     rows = [columns] + [f"{t:.12e} {IDD * r:.12e} {VBTC * r:.12e} {(supply if t >= RAMP else 3.3 * r):.12e}"
@@ -119,8 +119,8 @@ def test_figures_of_a_run(tmp_path, capsys):
     write_run(tmp_path)
     assert ota_powerup.main([str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert {name: float(value) for name, value in printed.items()} == {"t_bias_us": 0.0,
-                                                                       "window_us": pytest.approx(20.0)}
+    assert {name: float(value) for name, value in printed.items()} == {
+        "t_bias_us": 0.0, "window_us": pytest.approx(20.0), "start_off_v": pytest.approx(0.25)}
 
 
 @pytest.mark.parametrize("error, passes", [(0.999, True), (1.001, False)], ids=["inside", "outside"])
@@ -138,7 +138,7 @@ def test_supply_must_hold_after_the_ramp(tmp_path, error, passes, sign):
     (lambda folder: (folder / OPERATING_POINT).unlink(), "no such file"),
     (lambda folder: (folder / WAVES).unlink(), "ngspice wrote no sweep"),
     (lambda folder: (folder / OPERATING_POINT).write_text("idd_op = 2e-3\nvbtc_op = 1.1\nvdd_op = 3.3\n"),
-     "no ramp_end"),
+     "no ibias_op, ramp_end"),
     (lambda folder: (folder / OPERATING_POINT).write_text("idd_op = 2e-3\nidd_op = 2e-3\n"), "given twice"),
     (lambda folder: (folder / OPERATING_POINT).write_text("idd_op = nan\n"), "not a name and a finite number"),
     (lambda folder: (folder / WAVES).write_text("time idd vbtc vsup\n0 1 2\n"), "not 4 numbers"),
@@ -213,3 +213,5 @@ def test_stand_in_against_the_hand_calculation(run_dir, decay_tau, vbtc_tau):
     # the reading takes the first sample in the band, and the bench's steps are at most 50 ns
     assert 0 <= figures["t_bias_us"] * 1e-6 - expected <= 55e-9
     assert figures["window_us"] == pytest.approx(20.0)
+    # the stand-in's vbtc rests at vdd, and its ibias node at 20 uA into 10 kOhm
+    assert figures["start_off_v"] == pytest.approx(3.3 - 0.2, abs=1e-4)

@@ -79,6 +79,6 @@ def test_readme_route_example(tmp_path):
 def test_readme_sizing_example(tmp_path):
     result = run_block(readme_block("choose_tail"), tmp_path)
     assert result.returncode == 0, result.stderr
-    match = re.fullmatch(r"tail (\d\.\d{3}) mA, 99 devices, (\d+\.\d\d) ns at slow, \[\]\n", result.stdout)
+    match = re.fullmatch(r"tail (\d\.\d{3}) mA, 100 devices, (\d+\.\d\d) ns at slow, \[\]\n", result.stdout)
     assert match, result.stdout
     assert float(match[2]) <= 9.0

@@ -425,6 +425,10 @@ N 3500 4720 3500 4750 {lab=vrefn}
 N 3500 4810 3500 4840 {lab=rnl}
 N 3500 4900 3500 4930 {lab=rnl}
 N 3500 4990 3500 5020 {lab=vss}
+N 740 3180 780 3180 {lab=ibias}
+N 820 3180 860 3180 {lab=vss}
+N 820 3120 820 3150 {lab=vdd}
+N 820 3210 820 3240 {lab=vbtc}
 C {ipin.sym} 100 0 0 0 {name=p1 lab=inp}
 C {ipin.sym} 100 80 0 0 {name=p2 lab=inn}
 C {opin.sym} 100 160 0 0 {name=p3 lab=outp}
@@ -842,6 +846,10 @@ C {lab_pin.sym} 3500 4720 0 1 {name=l405 lab=vrefn}
 C {lab_pin.sym} 3500 4840 0 1 {name=l406 lab=rnl}
 C {lab_pin.sym} 3500 4900 0 1 {name=l407 lab=rnl}
 C {lab_pin.sym} 3500 5020 0 1 {name=l408 lab=vss}
+C {lab_pin.sym} 740 3180 0 0 {name=l409 lab=ibias}
+C {lab_pin.sym} 860 3180 0 1 {name=l410 lab=vss}
+C {lab_pin.sym} 820 3120 0 1 {name=l411 lab=vdd}
+C {lab_pin.sym} 820 3240 0 1 {name=l412 lab=vbtc}
 C {sg13g2_pr/sg13_hv_nmos.sym} 560 0 0 0 {name=in_a
 model=sg13_hv_nmos
 w=106.32u
@@ -1293,6 +1301,13 @@ spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 3540 0 0 {name=d_btc
 model=sg13_hv_nmos
 w=0.39u
+l=1.00u
+ng=1
+m=1
+spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 3180 0 0 {name=start
+model=sg13_hv_nmos
+w=1.00u
 l=1.00u
 ng=1
 m=1

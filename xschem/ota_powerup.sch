@@ -60,6 +60,7 @@ C {code_shown.sym} 900 -560 0 0 {name=control only_toplevel=true value="
 .param ramp=10u
 .csparam ramp_s=\{ramp\}
 .csparam stop_s=\{ramp + 20u\}
+* gear at reltol 1e-4: with the trapezoidal rule, or gear at 1e-3, runs stop on a time step too small as the bias snaps on
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
@@ -72,8 +73,9 @@ op
 let idd_op = -i(vsupply)
 let vbtc_op = v(xota.vbtc)
 let vdd_op = v(vdd)
+let ibias_op = v(ibias)
 let ramp_end = ramp_s
-print idd_op vbtc_op vdd_op ramp_end > ota_powerup_op.txt
+print idd_op vbtc_op vdd_op ibias_op ramp_end > ota_powerup_op.txt
 
 * the ramp from 0 V: the sources' values at time 0 give the all-zero start
 tran 10n $&stop_s 0 50n

@@ -4,7 +4,8 @@ The bench finds the OTA's operating point, then ramps the supply and vcm from 0 
 condition. This script prints t_bias_us, the time after the ramp's end from which the supply current
 and vbtc, the gate line of the NMOS cascodes in the bias, stay within their bands around the
 operating point. When either is outside its band at the window's end, the bias never started, and
-the figure is the window's length after the ramp.
+the figure is the window's length after the ramp. It also prints start_off_v, vbtc less ibias at the
+operating point: the start-up device's gate lies that far below its source.
 """
 
 import argparse
@@ -19,7 +20,7 @@ from leamatch.ngspice import NgspiceError, read_columns, read_values
 # files of the bench's run
 OPERATING_POINT = "ota_powerup_op.txt"
 WAVES = "ota_powerup_tran.txt"
-OPERATING_VALUES = ("idd_op", "vbtc_op", "vdd_op", "ramp_end")
+OPERATING_VALUES = ("idd_op", "vbtc_op", "vdd_op", "ibias_op", "ramp_end")
 WAVE_COLUMNS = ("time", "idd", "vbtc", "vsup")
 
 CURRENT_BAND = 0.05     # of the operating point's supply current
@@ -58,7 +59,7 @@ def start_time(time, idd, vbtc, idd_op, vbtc_op, ramp_end):
 
 
 def bench_figures(run_dir):
-    """t_bias_us and window_us from the bench's files."""
+    """t_bias_us, window_us and start_off_v from the bench's files."""
     run_dir = Path(run_dir)
     point = read_values(run_dir / OPERATING_POINT, OPERATING_VALUES, PowerupError)
     rows = read_columns(run_dir / WAVES, WAVE_COLUMNS, PowerupError)
@@ -73,7 +74,8 @@ def bench_figures(run_dir):
         raise PowerupError(f"{run_dir / WAVES}: the supply is not at {point['vdd_op']:.4g} V from the ramp's end "
                            f"at {ramp_end:.4g} s to the window's end")
     seconds = start_time(time, idd, vbtc, point["idd_op"], point["vbtc_op"], ramp_end)
-    return {"t_bias_us": seconds * 1e6, "window_us": (time[-1] - ramp_end) * 1e6}
+    return {"t_bias_us": seconds * 1e6, "window_us": (time[-1] - ramp_end) * 1e6,
+            "start_off_v": point["vbtc_op"] - point["ibias_op"]}
 
 
 def main(argv=None):

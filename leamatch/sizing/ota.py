@@ -81,6 +81,8 @@ DENSITY_BN_MIRROR = 3.0       # PMOS L 0.45
 CLAMP_WIDTH = 2.0
 CLAMP_LENGTH = 0.45
 CLAMP_RATIO = 4
+START_WIDTH = 1.0             # um, the bias's start-up device
+START_LENGTH = 1.0
 
 # bias branches, from the 20 uA that ibias brings
 REFERENCE_CURRENT = 20e-6
@@ -339,6 +341,11 @@ def bias(design, tables, corners):
     source("s_btc", "vbtc", BRANCH)
     mos("d_btc", NMOS, "vbtc", "vbtc", "vss", "vss", BRANCH, tables.of(NMOS).point(slow, 1.0, 1.5, vgs=vbtc).id_ua_um,
         1.0)
+    # Start-up: vbtc and vbpl hold each other up, and both can rest at zero current. There the source of
+    # ibias pulls its node toward vdd, and this device lifts vbtc, which opens the reference's cascode
+    # and the sink of the PMOS line. At the operating point its gate, ibias, sits below its source,
+    # vbtc, and it is off.
+    devices["start"] = Mos("start", NMOS, "vdd", "ibias", "vbtc", "vss", START_WIDTH, START_LENGTH, 1)
     bp_cascode_vsg = (tables.at(PMOS, slow, 0.45, 0.8, DENSITY_BP_CASCODE).vgs
                       + tables.threshold_shift(PMOS, slow, 0.45, BOOSTER_HEADROOM))
     sink("k_bcp", "vbcp", BRANCH)

@@ -86,7 +86,7 @@ print(f"tail {design.tail * 1e3:.3f} mA, {len(design.devices)} devices, "
       f"{settling['slow'].total * 1e9:.2f} ns at slow, {ota.broken_rules(figures)}")
 ```
 
-`python -m leamatch.sizing.ota` prints the sizes, the predicted figures at each corner and the planted faults' predictions, `python -m leamatch.sizing.schematic` writes the sizes into `xschem/ota.sch` (`--check` only compares), and `python -m leamatch.sizing.devices` makes the tables again. The `ota_ac` bench (`xschem/ota_ac.sch`) measures the gain, GBW, phase margin, CMRR, supply current and each boosting loop's margin in the resonator's dump phase. `doc/ota.rst` describes the circuit, its sizing and its figures.
+`python -m leamatch.sizing.ota` prints the sizes, the predicted figures at each corner and the planted faults' predictions, `python -m leamatch.sizing.schematic` writes the sizes into `xschem/ota.sch` (`--check` only compares), and `python -m leamatch.sizing.devices` makes the tables again. The `ota_ac` bench (`xschem/ota_ac.sch`) measures the gain, GBW, phase margin, CMRR, supply current and each boosting loop's margin in the resonator's dump phase. The `ota_powerup` bench (`xschem/ota_powerup.sch`) ramps the supply from 0 V and gives the time the bias takes to start. `doc/ota.rst` describes the circuit, its sizing and its figures.
 
 ## The modulator model
 
