@@ -1,8 +1,6 @@
 """Post script of the ota_ac bench and its boosting-loop runs: python -m leamatch.measure.ota_ac [RUN_DIR]"""
 
-import argparse
 import math
-import os
 import re
 import shutil
 import sys
@@ -11,7 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from leamatch import ngspice
-from leamatch.ngspice import NgspiceError, logical_lines, read_columns, run_deck
+from leamatch.measure import post_script
+from leamatch.ngspice import logical_lines, read_columns, run_deck
 
 CELL = "ota"
 PORT_COUNT = 9
@@ -468,23 +467,8 @@ def booster_figures(run_dir, nets=tuple(BOOSTERS)):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m leamatch.measure.ota_ac",
-                                     description="figures of the ota_ac bench and its boosting loops")
-    parser.add_argument("run_dir", type=Path, nargs="?", help="the run's folder (default $SIGNOFF_DIR)")
-    args = parser.parse_args(argv)
-    run_dir = args.run_dir or os.environ.get("SIGNOFF_DIR")
-    try:
-        if not run_dir:
-            raise OtaAcError("no run folder given and SIGNOFF_DIR is not set")
-        figures = bench_figures(run_dir)
-        figures |= booster_figures(run_dir)
-    except (ValueError, NgspiceError, OSError) as error:
-        print(f"ota_ac: {' '.join(str(error).split())}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post_script("ota_ac", "figures of the ota_ac bench and its boosting loops",
+                       lambda run_dir: bench_figures(run_dir) | booster_figures(run_dir), argv)
 
 
 if __name__ == "__main__":

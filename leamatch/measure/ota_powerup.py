@@ -8,14 +8,13 @@ the figure is the window's length after the ramp. It also prints start_off_v, vb
 operating point: the start-up device's gate lies that far below its source.
 """
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from leamatch.ngspice import NgspiceError, read_columns, read_values
+from leamatch.measure import post_script
+from leamatch.ngspice import read_columns, read_values
 
 # files of the bench's run
 OPERATING_POINT = "ota_powerup_op.txt"
@@ -79,22 +78,8 @@ def bench_figures(run_dir):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m leamatch.measure.ota_powerup",
-                                     description="start-up time of the OTA's bias from the ota_powerup bench")
-    parser.add_argument("run_dir", type=Path, nargs="?", help="the run's folder (default $SIGNOFF_DIR)")
-    args = parser.parse_args(argv)
-    run_dir = args.run_dir or os.environ.get("SIGNOFF_DIR")
-    try:
-        if not run_dir:
-            raise PowerupError("no run folder given and SIGNOFF_DIR is not set")
-        figures = bench_figures(run_dir)
-    except (ValueError, NgspiceError, OSError) as error:
-        print(f"ota_powerup: {' '.join(str(error).split())}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post_script("ota_powerup", "start-up time of the OTA's bias from the ota_powerup bench", bench_figures,
+                       argv)
 
 
 if __name__ == "__main__":
