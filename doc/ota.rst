@@ -298,7 +298,7 @@ The ota_powerup bench
 
 ``xschem/ota_powerup.sch`` starts the OTA from an unpowered state. The deck first finds the operating point from ngspice's own start. It then ramps the supply and vcm from 0 V in the time of its parameter ``ramp`` (10 ns and 10 us in ``signoff run``) with no ``.ic`` or ``.nodeset``, and simulates 20 us past the ramp with gear integration at a relative tolerance of 1e-4 and a 50 ns maximum step. ``ibias`` comes from a source of 20 uA that cannot pull its node above vdd. Each output feeds the opposite input through 200 kOhm, each input has 200 kOhm to vcm, and each output carries 2 pF to vss and 0.25 pF to ``cmc``, which follows the SC CMFB's law, vbn + Vocm - vcm.
 
-The post script ``leamatch/measure/ota_powerup.py`` prints ``t_bias_us``: the time after the ramp from which the supply current and ``vbtc`` stay within 5 % and 50 mV of the operating point, counted at the first sample of that stretch. When either is outside at the window's end, the bias never started, and the figure is the window's 20 us. An operating point below 0.5 mA is refused, as it is not the working one. The script also prints ``start_off_v``, ``vbtc`` less ``ibias`` at the operating point.
+The post script ``leamatch/measure/ota_powerup.py`` prints ``t_bias_us``: the time after the ramp from which the supply current and ``vbtc`` stay within 5 % and 50 mV of the operating point, counted at the first sample of that stretch. When either is outside at the window's end, the bias never started, and the figure is the window's 20 us. An operating point below 0.5 mA is refused, as it is not the working one, and so is a transient that stops short of the deck's stop time or a window shorter than 20 us, either of which would let a bias that never starts read as a short window. The script also prints ``start_off_v``, ``vbtc`` less ``ibias`` at the operating point.
 
 No row of the specification reads this bench, and signoff runs only the benches that rows read. A row of the project's own, ``bias_start`` in ``signoff/leamatch.toml``, therefore runs it at the three corners and both ramps with a bound of 2 us, the CMFB start-up row's. The row is judged after extraction, so while the OTA has no layout a goal holds its schematic figure to the same 2 us, and the fault ``start_device_removed`` takes the device ``start`` out of the schematic and must fail the row.
 

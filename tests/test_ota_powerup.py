@@ -7,7 +7,8 @@ from scipy.optimize import brentq
 
 from leamatch.measure import ota_powerup
 from leamatch.measure.ota_powerup import (CURRENT_BAND, LEAST_CURRENT, OPERATING_POINT, SUPPLY_TOLERANCE,
-                                          VBTC_BAND, WAVES, PowerupError, bench_figures, start_time)
+                                          VBTC_BAND, WAVES, WINDOW, PowerupError, bench_figures,
+                                          start_time)
 from leamatch.ngspice import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -107,7 +108,8 @@ def test_a_ramp_outside_the_window_fails(ramp):
 
 def write_run(folder, supply=3.3, operating=None, columns="time idd vbtc vsup"):
     folder.mkdir(parents=True, exist_ok=True)
-    values = {"idd_op": IDD, "vbtc_op": VBTC, "vdd_op": 3.3, "ibias_op": 0.85, "ramp_end": RAMP} | (operating or {})
+    values = {"idd_op": IDD, "vbtc_op": VBTC, "vdd_op": 3.3, "ibias_op": 0.85, "ramp_end": RAMP,
+              "stop_end": TIME[-1]} | (operating or {})
     (folder / OPERATING_POINT).write_text("".join(f"{name} = {value:.12e}\n" for name, value in values.items()))
     ramp = np.minimum(TIME / RAMP, 1.0)
     rows = [columns] + [f"{t:.12e} {IDD * r:.12e} {VBTC * r:.12e} {(supply if t >= RAMP else 3.3 * r):.12e}"
@@ -138,7 +140,7 @@ def test_supply_must_hold_after_the_ramp(tmp_path, error, passes, sign):
     (lambda folder: (folder / OPERATING_POINT).unlink(), "no such file"),
     (lambda folder: (folder / WAVES).unlink(), "ngspice wrote no sweep"),
     (lambda folder: (folder / OPERATING_POINT).write_text("idd_op = 2e-3\nvbtc_op = 1.1\nvdd_op = 3.3\n"),
-     "no ibias_op, ramp_end"),
+     "no ibias_op, ramp_end, stop_end"),
     (lambda folder: (folder / OPERATING_POINT).write_text("idd_op = 2e-3\nidd_op = 2e-3\n"), "given twice"),
     (lambda folder: (folder / OPERATING_POINT).write_text("idd_op = nan\n"), "not a name and a finite number"),
     (lambda folder: (folder / WAVES).write_text("time idd vbtc vsup\n0 1 2\n"), "not 4 numbers"),
@@ -149,6 +151,23 @@ def test_missing_or_garbled_files_fail(tmp_path, capsys, change, words):
     change(tmp_path)
     assert ota_powerup.main([str(tmp_path)]) == 1
     assert words in capsys.readouterr().err
+
+
+def test_a_transient_that_stops_short_fails(tmp_path):
+    # a run that stops early reads as a short window, which would pass a bias that never starts
+    write_run(tmp_path, operating={"stop_end": TIME[-1] + 10e-9})
+    with pytest.raises(PowerupError, match="the transient stopped at"):
+        bench_figures(tmp_path)
+
+
+@pytest.mark.parametrize("ramp, passes", [(RAMP, True), (RAMP + 1e-9, False)], ids=["20us", "19.999us"])
+def test_window_must_cover_twenty_microseconds(tmp_path, ramp, passes):
+    write_run(tmp_path, operating={"ramp_end": ramp})
+    if passes:
+        assert bench_figures(tmp_path)["window_us"] == pytest.approx(WINDOW * 1e6)
+    else:
+        with pytest.raises(PowerupError, match="shorter than 20 us"):
+            bench_figures(tmp_path)
 
 
 def test_wrong_columns_fail(tmp_path):

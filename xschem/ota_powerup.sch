@@ -75,7 +75,8 @@ let vbtc_op = v(xota.vbtc)
 let vdd_op = v(vdd)
 let ibias_op = v(ibias)
 let ramp_end = ramp_s
-print idd_op vbtc_op vdd_op ibias_op ramp_end > ota_powerup_op.txt
+let stop_end = stop_s
+print idd_op vbtc_op vdd_op ibias_op ramp_end stop_end > ota_powerup_op.txt
 
 * the ramp from 0 V: the sources' values at time 0 give the all-zero start
 tran 10n $&stop_s 0 50n

@@ -19,7 +19,7 @@ from leamatch.ngspice import read_columns, read_values
 # files of the bench's run
 OPERATING_POINT = "ota_powerup_op.txt"
 WAVES = "ota_powerup_tran.txt"
-OPERATING_VALUES = ("idd_op", "vbtc_op", "vdd_op", "ibias_op", "ramp_end")
+OPERATING_VALUES = ("idd_op", "vbtc_op", "vdd_op", "ibias_op", "ramp_end", "stop_end")
 WAVE_COLUMNS = ("time", "idd", "vbtc", "vsup")
 
 CURRENT_BAND = 0.05     # of the operating point's supply current
@@ -27,6 +27,9 @@ VBTC_BAND = 0.05        # V
 # Below this the operating point is not the working one: the tail alone carries 0.65 mA.
 LEAST_CURRENT = 0.5e-3  # A
 SUPPLY_TOLERANCE = 1e-3  # V, the ramp's end and the window's against the operating point's supply
+# The window after the ramp, ten times the goal's bound, so that a bias that never starts cannot pass.
+# A transient that stops short of the deck's stop time or of this window gives no figure.
+WINDOW = 20e-6          # s
 
 
 class PowerupError(ValueError):
@@ -66,8 +69,15 @@ def bench_figures(run_dir):
         raise PowerupError(f"{run_dir / WAVES}: fewer than two samples")
     time, idd, vbtc, supply = np.array(rows).T
 
+    ramp_end, stop_end = point["ramp_end"], point["stop_end"]
+    if time[-1] < stop_end * (1 - 1e-9):
+        raise PowerupError(f"{run_dir / WAVES}: the transient stopped at {time[-1]:.6g} s, short of the deck's "
+                           f"{stop_end:.6g} s")
+    if stop_end - ramp_end < WINDOW * (1 - 1e-9):
+        raise PowerupError(f"{run_dir / OPERATING_POINT}: the window after the ramp is "
+                           f"{(stop_end - ramp_end) * 1e6:.6g} us, shorter than {WINDOW * 1e6:g} us")
+
     # the supply must have reached the operating point's value at the ramp's end and held it
-    ramp_end = point["ramp_end"]
     held = supply[time >= ramp_end]
     if not len(held) or np.max(np.abs(held - point["vdd_op"])) > SUPPLY_TOLERANCE:
         raise PowerupError(f"{run_dir / WAVES}: the supply is not at {point['vdd_op']:.4g} V from the ramp's end "
